@@ -1,0 +1,24 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/odira.toml
+CORNERS := tt ss_cold ff_hot
+
+include mk/logic.mk
+
+.PHONY: all test signoff network lobuf bias powerup clean
+
+all: rtl
+
+test: rtl
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	bash tb/run_seq.sh
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+# block benches, outside the rows; results go to build/signoff/odira.sim.BENCH
+network bias: rtl
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner || exit 1; done
+
+clean:
+	rm -rf build

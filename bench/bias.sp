@@ -1,0 +1,49 @@
+ODIRA quad gate bias settling from bias_en, lo_en 75 ns later, code 7 at 125 ns
+.include netlist/odira.sp
+.include bench/load.sp
+.param flo=2.44g envd=1.0
+.include bench/fixture.sp
+.option method=gear reltol=1e-4
+
+* enables at vdd_lo levels with 50 ps edges
+.param tbias=10n tlo=85n tcore=135n
+vbias_en be 0 pwl(0 0 {tbias} 0 {tbias+50p} {vdd_lo})
+vbias_en_n ben 0 pwl(0 {vdd_lo} {tbias} {vdd_lo} {tbias+50p} 0)
+vlo_en le 0 pwl(0 0 {tlo} 0 {tlo+50p} {vdd_lo})
+vlo_en_n len 0 pwl(0 {vdd_lo} {tlo} {vdd_lo} {tlo+50p} 0)
+vcore_en ce 0 pwl(0 0 {tcore} 0 {tcore+50p} {vdd_lo})
+vcore_en_n cen 0 pwl(0 {vdd_lo} {tcore} {vdd_lo} {tcore+50p} 0)
+rbe be bias_en_l 100
+rben ben bias_en_ln 100
+rle le lo_en_l 100
+rlen len lo_en_ln 100
+rb0 ce blk0_l 100
+rb0n cen blk0_ln 100
+rb1 ce blk1_l 100
+rb1n cen blk1_ln 100
+rb2 ce blk2_l 100
+rb2n cen blk2_ln 100
+rb3 ce blk3_l 100
+rb3n cen blk3_ln 100
+rb4 ce blk4_l 100
+rb4n cen blk4_ln 100
+rb5 ce blk5_l 100
+rb5n cen blk5_ln 100
+rb6 ce blk6_l 100
+rb6n cen blk6_ln 100
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.xbias.vgq) v(xdut.lo_gp32) v(xdut.lo_gn32) v(xdut.lo_gp8b) v(xdut.lo_gn8b) v(out)
+tran 2p 300n 0 4p
+let cm32 = (v(xdut.lo_gp32)+v(xdut.lo_gn32))/2
+let cm8 = (v(xdut.lo_gp8b)+v(xdut.lo_gn8b))/2
+meas tran vgq_final avg v(xdut.xbias.vgq) from=280n to=300n
+meas tran cm32_final avg cm32 from=280n to=300n
+meas tran vgq_at_lo find v(xdut.xbias.vgq) at=85n
+meas tran cm32_at_core find cm32 at=135n
+meas tran cm8_at_core find cm8 at=135n
+wrdata bias.txt v(xdut.xbias.vgq) cm32 cm8
+.endc
+.end

@@ -1,0 +1,25 @@
+ODIRA lo feedthrough, zero and full-scale envelope in the same mismatch sample, code 7
+.include netlist/odira.sp
+.include bench/load.sp
+.param flo=2.44g envd=1.0 code=7 bias_on=1 lo_on=1
+.include bench/fixture.sp
+.include bench/held.sp
+.option method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out)
+
+alterparam envd=0
+reset
+tran 2p 37n 0 4p
+wrdata loft_zero.txt v(out)
+destroy all
+
+alterparam envd=1.0
+reset
+tran 2p 37n 0 4p
+wrdata loft_full.txt v(out)
+.endc
+.end

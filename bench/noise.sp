@@ -1,0 +1,146 @@
+ODIRA output noise 20 MHz from the carrier at code 7, an estimate from .noise with the quad held in one state
+.include bench/load.sp
+.param envd=1.0 cdrain=0.5p
+
+* ngspice has no periodic noise analysis and its devices are silent in transient, so the
+* figure is an estimate from .noise with the quad held in one state (p gates high)
+
+* supply
+vvdd vdd 0 {vdd}
+
+* envelope at full scale, 200 ohm a side
+vep env_ps 0 dc {0.8+envd/2} ac 1
+ven env_ns 0 {0.8-envd/2}
+rep env_ps env_p 200
+ren env_ns env_n 200
+
+* 25 uA reference, pmos mirror from vdd
+* the mirror stands in for the chip's reference, and its noise is part of the figure
+vvdd_ref vdd_ref 0 {vdd}
+iref_in iref_d 0 25u
+xrefd iref_d iref_d vdd_ref vdd_ref sg13_hv_pmos w=4u l=1u ng=1
+xrefo iref iref_d vdd vdd sg13_hv_pmos w=4u l=1u ng=1
+
+* blocks at code 7, every enable at vdd
+xvi env_p env_n ia ib vp vdd 0 odira_vi
+xcore ia ib gp32 gn32 gp16 gn16 gp8a gn8a gp8b gn8b rf_p rf_n
++ vdd vdd vdd vdd vdd vdd vdd 0 odira_core
+xbias iref vp itail icm feed_p32 feed_n32 feed_p16 feed_n16 feed_p8a feed_n8a feed_p8b feed_n8b
++ vdd 0 vdd 0 vdd 0 odira_bias
+
+* estimated wire loads
+cw_ia ia 0 60f
+cw_ib ib 0 60f
+cw_vp vp 0 30f
+
+* lo buffer bias outputs, terminated near the buffer's diode voltages
+rtail itail 0 3k
+rcm icm 0 10k
+
+* quad gates at vgq +- 0.3 V in place of the lo buffer
+* the bias block's gate feeds stay open, so vgq sits where the ac-coupled buffer leaves it;
+* the control block moves these sources to vgq once the operating point is known
+vgp32 gp32 0 2.3
+vgn32 gn32 0 1.7
+vgp16 gp16 0 2.3
+vgn16 gn16 0 1.7
+vgp8a gp8a 0 2.3
+vgn8a gn8a 0 1.7
+vgp8b gp8b 0 2.3
+vgn8b gn8b 0 1.7
+
+* drains held at vdd, as by the chokes
+* the short reads the norton current that the resonated load receives, so the drain
+* capacitance does not divert any of it
+vsense_p vdd rf_p 0
+vsense_n vdd rf_n 0
+
+* readout of i(rf_p) - i(rf_n)
+* rread is the instrument, not part of the circuit, so it is noiseless; 100 ohm gives the
+* voltage that the differential drain current makes across a 200 ohm differential load
+fread_p 0 read vsense_p 1
+fread_n read 0 vsense_n 1
+rread read 0 100 noisy=0
+
+* lone rppd of about 10 k for the thermal noise check
+irtest 0 rtest dc 0 ac 1
+xrtest rtest 0 0 rppd w=1u l=38u
+btemp temp_c 0 v=temper
+
+* output network driven as in its own insertion loss bench
+inet net_n net_p dc 0 ac 1
+cnet_p net_p 0 {cdrain}
+cnet_n net_n 0 {cdrain}
+xnet net_p net_n 0 net_out odira_load cdrain={cdrain}
+rnet net_out 0 50
+
+* klu stays off because it breaks .noise
+.control
+let vlo = 0.3
+let boltzmann = 1.380649e-23
+
+* operating point and held gates
+op
+let vgq = v(xbias.vgq)
+let temp_k = v(temp_c) + 273.15
+set temp_k = "$&temp_k"
+print vgq
+let vg_on = vgq + vlo
+let vg_off = vgq - vlo
+alter vgp32 dc = vg_on
+alter vgp16 dc = vg_on
+alter vgp8a dc = vg_on
+alter vgp8b dc = vg_on
+alter vgn32 dc = vg_off
+alter vgn16 dc = vg_off
+alter vgn8a dc = vg_off
+alter vgn8b dc = vg_off
+op
+let idrain_p = i(vsense_p)
+let idrain_n = i(vsense_n)
+print idrain_p idrain_n
+
+* rppd resistance and noise against 4kTR
+ac lin 1 1meg 1meg
+let r_rppd = mag(v(rtest))
+set r_rppd = "$&r_rppd"
+setplot new
+noise v(rtest) irtest lin 1 1meg 1meg
+let rppd_noise_ratio = onoise_spectrum^2 / (4*boltzmann*$temp_k*$r_rppd)
+print rppd_noise_ratio
+* written so that a missing ratio also takes the failing branch
+if (rppd_noise_ratio > 0.8) & (rppd_noise_ratio < 1.25)
+  echo "rppd makes its thermal noise in .noise"
+else
+  echo "error: rppd is silent or wrong in .noise, so the output noise estimate would be void and is not given"
+  quit 1
+end
+
+* output network insertion loss at 2.46 GHz
+ac lin 1 2.46g 2.46g
+let il_db = 10*log10((0.5*200) / (mag(v(net_out))^2/(2*50)))
+print il_db
+set il_db = "$&il_db"
+
+* the quad multiplies the drain current by a +-1 square wave whose fundamental is 4/pi, so baseband
+* noise at 20 MHz lands 20 MHz from the carrier with a power gain of (2/pi)^2. each odd harmonic k
+* also folds the bands around (k-1) and (k+1) times the carrier onto it with (2/(pi k))^2. for noise
+* white beyond 10 GHz that adds pi^2/8 from the bands below the harmonics and as much from those
+* above, pi^2/4 (3.9 dB) in all. folding is left out because the mirror and bias poles keep the
+* drain current noise near the even multiples of the carrier far below its 20 MHz value
+setplot new
+noise v(read) vep lin 1 20meg 20meg
+let n_baseband_dbm_hz = 10*log10(onoise_spectrum^2/200/1e-3) + 10*log10((2/pi)^2) - $il_db
+print n_baseband_dbm_hz
+set n_baseband = "$&n_baseband_dbm_hz"
+
+* noise made at rf goes straight through the held quad
+setplot new
+noise v(read) vep lin 1 2.46g 2.46g
+let n_rf_dbm_hz = 10*log10(onoise_spectrum^2/200/1e-3) - $il_db
+print n_rf_dbm_hz
+
+let nout_dbm_hz = 10*log10(10^($n_baseband/10) + 10^(n_rf_dbm_hz/10))
+print nout_dbm_hz
+.endc
+.end

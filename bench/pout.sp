@@ -1,0 +1,31 @@
+ODIRA output power and supply power at three frequencies, code 7, full-scale envelope
+.include netlist/odira.sp
+.include bench/load.sp
+.param flo=2.44g envd=1.0 code=7 bias_on=1 lo_on=1
+.include bench/fixture.sp
+.include bench/held.sp
+.option method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(vdd) i(vvdd) v(vdd_lo) i(vvdd_lo)
+
+alterparam flo=2.40g
+reset
+tran 2p 37n 0 4p
+wrdata pout_2p40.txt v(out) v(vdd) i(vvdd) v(vdd_lo) i(vvdd_lo)
+destroy all
+
+alterparam flo=2.44g
+reset
+tran 2p 37n 0 4p
+wrdata pout_2p44.txt v(out) v(vdd) i(vvdd) v(vdd_lo) i(vvdd_lo)
+destroy all
+
+alterparam flo=2.48g
+reset
+tran 2p 37n 0 4p
+wrdata pout_2p48.txt v(out) v(vdd) i(vvdd) v(vdd_lo) i(vvdd_lo)
+.endc
+.end

@@ -1,0 +1,41 @@
+ODIRA wake-up from power-down with its sequencer, code 7, full-scale envelope at 2.44 GHz
+.include netlist/odira.sp
+.include bench/load.sp
+.include bench/digital.sp
+.param odira_seq_vvp="$ROOT/build/rtl/odira_seq.vvp"
+.param flo=2.44g envd=1.0
+.include bench/fixture.sp
+* the power-down state leaves nodes that only leakage defines, which at -40 C have no operating point
+* without a 1 T shunt to ground on every node; the shunts draw picoamperes
+.option method=gear reltol=1e-4 rshunt=1e12
+
+* 40 MHz clock and controls at vdd_lo levels, 1 ns edges; en rises 1 ns after a clock edge
+vclk clk_s 0 pulse(0 {vdd_lo} 0 1n 1n 11.5n 25n)
+vrst rst_s 0 pwl(0 0 10n 0 11n {vdd_lo})
+venable en_s 0 pwl(0 0 26n 0 27n {vdd_lo})
+vgain gain_s 0 {vdd_lo}
+rclk clk_s clk 50
+rrst rst_s rst_n 50
+renable en_s en 50
+rgain0 gain_s gain0 50
+rgain1 gain_s gain1 50
+rgain2 gain_s gain2 50
+
+xseq clk rst_n en gain0 gain1 gain2 bias_en_l bias_en_ln lo_en_l lo_en_ln
++ blk0_l blk0_ln blk1_l blk1_ln blk2_l blk2_ln blk3_l blk3_ln
++ blk4_l blk4_ln blk5_l blk5_ln blk6_l blk6_ln core_en ready vdd_lo 0 odira_digital
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(en) v(ready) v(core_en) v(xdut.lo_gp32) v(xdut.lo_gn32) v(xdut.xbias.vgq)
+tran 2p 380n 0 4p
+let gate_cm = (v(xdut.lo_gp32)+v(xdut.lo_gn32))/2
+meas tran t_core_en when v(core_en)=0.6 rise=1
+meas tran gate_cm_core_en find gate_cm at=t_core_en
+meas tran gate_cm_final avg gate_cm from=340n to=380n
+meas tran t_ready when v(ready)=0.6 rise=1
+print gate_cm_core_en gate_cm_final
+wrdata top.txt v(out) v(en) v(ready)
+.endc
+.end

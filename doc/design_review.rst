@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan against the specification added two cases (S1 and S2). Each finding is listed with the case that fails, its severity, the fix that the design carries and the test or run that covers it. Where the cover is not built yet, the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One switching quad fed by the whole array: eta rises from 0.60 to 0.92 as the code falls, so the first coarse step shrinks to 3.5 dB at ss_cold.
+     - Serious
+     - The quad is four segments of 32, 16, 8 and 8 units, each fed only by its own blocks. Each segment also has its own output pair in the LO buffer and its own coupling capacitors, because a shared gate net loses drive at code 7 when every segment conducts (see the design notes).
+     - ``steps`` at every corner (rows coarse_step_1 to 3). The hot crossings come later.
+   * - R2
+     - vgq charges 13 pF through a high-impedance divider, so it is at 1.33 V at core_en and the wake-up takes 310 to 340 ns.
+     - Serious
+     - A switched divider of 0.44 k Thevenin charges vgq from bias_en until lo_en, and a steady divider of 2.5 k then holds it. The LO buffer tails start with bias_en while the inputs are clamped.
+     - ``top`` (row wakeup, and the gate common mode at core_en) and the ``bias`` bench (make bias).
+   * - R3
+     - A reference current kept flowing in power-down is 2.5 times the power-down limit.
+     - Serious
+     - An HV switch cuts the iref diode in power-down and a second one clamps its gate. Every bench feeds iref from a PMOS mirror on vdd.
+     - ``pdown`` at 105 C at every corner (row pdown), ``top`` wakes from that state.
+   * - R4
+     - A 14 mA single-stage LO buffer on 1.08 V gives the quad gates 0.47 V peak differential, short of 0.55 V.
+     - Serious
+     - The buffer is two stages of resistively loaded pairs, 4 mA then 16 mA, with 5 pF of cap_cmim a side. The gate swing is still short of 0.55 V at the hot corner, which is recorded in the design notes.
+     - ``lobuf`` (make lobuf) prints gate swing and eta at codes 7 and 6. Row pdc covers the power.
+   * - R5
+     - The chokes and balun lose more than 1.0 dB.
+     - Serious
+     - The bench network is defined with Q = 10 inductors, and the lattice is designed for 200 ohm with its losses included (0.96 dB at 2.44 GHz).
+     - ``network`` (make network) and ``pout`` at every corner.
+   * - R6
+     - A capacitance-only extraction cannot see a resistive skew inside one LO net.
+     - Serious
+     - The layout script checks equal branch length and via count. The core is not drawn yet.
+     - Not built yet (listed as drawn_core in signoff/pending).
+   * - R7
+     - The crossing list left out fast and hot at low supply.
+     - Serious
+     - The crossings are those of the architecture's corner table.
+     - The level shifter crossings are run (make lshift). The other blocks' crossings are not run yet (listed as crossings).
+   * - R8
+     - The CI estimate left out the planted faults and the drawn core.
+     - Minor
+     - The CPU time of every whole sign-off run is recorded in the design notes.
+     - The CI log prints it.
+   * - R9
+     - Turning every enable off at once clamps the quad gates while the outputs still ring.
+     - Minor
+     - The sequencer drops ready, core_en and blk first, and lo_en and bias_en two cycles later.
+     - ``seq`` (the Icarus testbench) checks the order. The largest drain-to-gate voltage at an en fall is not printed yet.
+   * - R10
+     - A level shifter can power up on when vdd rises before vdd_lo.
+     - Minor
+     - A steering device in each shifter holds the latch off while its input is low, whatever the order of the rails.
+     - ``powerup`` (make powerup) and the level shifter's own power-up bench.
+   * - S1
+     - The rails move together in every corner, but the supply ranges allow vdd = 3.6 V with vdd_lo = 1.08 V, where the HV NMOS of a level shifter has 0.2 V of overdrive against PMOS with 2.8 V.
+     - Serious
+     - The shifter is sized for that case, including slow NMOS with fast PMOS.
+     - Row lshift_cross (vdd 3.6 V, vdd_lo 1.08 V at every corner) and make lshift for the sf crossing.
+   * - S2
+     - A power-down bench that starts from an operating point with every enable low never sees a gate clamp that is missing, because leakage has already settled the node.
+     - Serious
+     - The clamps are in place on every switched-off gate.
+     - ``pdown`` starts awake at code 7 with the LO running, drops the enables in the sequencer's order, takes the current in two later windows that must agree and requires every clamped gate at its rail.

@@ -1,0 +1,50 @@
+.subckt odira_bias iref vp itail icm lo_gp32 lo_gn32 lo_gp16 lo_gn16 lo_gp8a lo_gn8a lo_gp8b lo_gn8b
++ bias_en bias_en_n lo_en lo_en_n vdd vss
+
+* reference diode, cut and clamped in power-down
+xsr iref bias_en nref vss sg13_hv_nmos w=4u l=0.45u ng=1      $ 25 uA at under 50 mV
+xmr nref nref vss vss sg13_hv_nmos w=4u l=1u ng=1             $ 25 uA, 0.2 V overdrive
+xcr nref bias_en_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+
+* pmos reference for the v/i sources and the lo buffer
+xmn1 vp nref vss vss sg13_hv_nmos w=8u l=1u ng=1              $ 50 uA, 2x the diode
+xmp1 vp vp vdd vdd sg13_hv_pmos w=8u l=1u ng=1                $ 50 uA; the v/i sources are 12.5x
+xcp vp bias_en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1          $ pulls vp to vdd in power-down
+xmpt itail vp vdd vdd sg13_hv_pmos w=32u l=1u ng=4            $ 200 uA into the lo buffer tail diode
+xmpc icm vp vdd vdd sg13_hv_pmos w=10u l=1u ng=1              $ 62 uA into the lo buffer replica
+
+* vgq, steady divider; 2.5 k Thevenin restores the gates in 40 ns after the lo and the core start
+xss vgtop bias_en_n vdd vdd sg13_hv_pmos w=20u l=0.4u ng=2      $ 0.1 k, cut in power-down
+xrst vgtop vgq vss rppd w=1u l=15.2u                         $ 4.03 k, 4.13 k with the switch
+xrsb vgq vss vss rppd w=1u l=24.2u                           $ 6.36 k, 0.606 of vdd at vgq
+
+* vgq, fast divider on from bias_en until lo_en
+xpf1 vf1 bias_en_n vdd vdd sg13_hv_pmos w=40u l=0.4u ng=4      $ 70 ohm each
+xpf2 vf2 lo_en vf1 vdd sg13_hv_pmos w=40u l=0.4u ng=4
+xrft vf2 vgq vss rppd w=2u l=3.7u                            $ 0.52 k, 0.73 k with the switches
+xrfb vgq vf3 vss rppd w=2u l=7.5u                            $ 1.0 k, 1.12 k with the switches, 0.44 k Thevenin
+xnf1 vf3 bias_en vf4 vss sg13_hv_nmos w=20u l=0.45u ng=2        $ 55 ohm each
+xnf2 vf4 lo_en_n vss vss sg13_hv_nmos w=20u l=0.45u ng=2
+
+* quad gate feed, 5.8 ns into each segment's gates and coupling
+xri32p vgq lo_gp32 vss rppd w=0.5u l=3.8u                    $ 2 k
+xri32n vgq lo_gn32 vss rppd w=0.5u l=3.8u
+xri16p vgq lo_gp16 vss rppd w=0.5u l=7.6u                    $ 4 k
+xri16n vgq lo_gn16 vss rppd w=0.5u l=7.6u
+xri8ap vgq lo_gp8a vss rppd w=0.5u l=15.3u                   $ 8 k
+xri8an vgq lo_gn8a vss rppd w=0.5u l=15.3u
+xri8bp vgq lo_gp8b vss rppd w=0.5u l=15.3u
+xri8bn vgq lo_gn8b vss rppd w=0.5u l=15.3u
+
+* quad gate clamps in power-down, small because they load the gates
+xcgq vgq bias_en_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xc32p lo_gp32 bias_en_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xc32n lo_gn32 bias_en_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xc16p lo_gp16 bias_en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xc16n lo_gn16 bias_en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xc8ap lo_gp8a bias_en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xc8an lo_gn8a bias_en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xc8bp lo_gp8b bias_en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xc8bn lo_gn8b bias_en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+
+.ends odira_bias

@@ -1,0 +1,72 @@
+.subckt odira_lobuf lo_p lo_n lo_gp32 lo_gn32 lo_gp16 lo_gn16 lo_gp8a lo_gn8a lo_gp8b lo_gn8b
++ itail icm lo_en_n bias_en_n vdd_lo vss
+
+* input coupling and common mode
+xcip lo_p inp cap_cmim w=30u l=30u                 $ 1.35 pF, 10x the stage 1 gate load
+xcin lo_n inn cap_cmim w=30u l=30u                 $ 1.35 pF, 10x the stage 1 gate load
+xrip inp icm vss rppd w=0.5u l=10u                 $ 5.3 k, below 1% loss at the input
+xrin inn icm vss rppd w=0.5u l=10u                 $ 5.3 k, below 1% loss at the input
+
+* common-mode replica
+xmcm icm icm rcm vss sg13_lv_nmos w=2u l=0.13u ng=1          $ 1/16 of a stage 1 device at half its density
+xrcm rcm vss vss rppd w=0.5u l=7u                           $ 3.7 k at 62 uA puts 0.23 V under the pairs
+
+* input clamp, released by lo_en
+xsc1 inp lo_en_n inn vss sg13_hv_nmos w=20u l=0.45u ng=4     $ 25 ohm across the inputs at 3.3 V gate
+xsc2 inp lo_en_n icm vss sg13_hv_nmos w=4u l=0.45u ng=1      $ holds the clamped inputs at the replica level
+
+* tail bias
+xmtd itail itail vss vss sg13_lv_nmos w=4.2u l=0.26u ng=1          $ diode at 200 uA; narrower than 1/20 of a tail for its higher vds
+xsct itail bias_en_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1     $ tail gate clamp in power-down
+xscm icm bias_en_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1    $ replica clamp in power-down
+
+* stage 1
+xm1p s1n inp t1 vss sg13_lv_nmos w=32u l=0.13u ng=8          $ 2 mA a side, switches fully on 0.3 V
+xm1n s1p inn t1 vss sg13_lv_nmos w=32u l=0.13u ng=8
+xr1p vdd_lo s1p vss rppd w=2u l=0.65u                        $ 120 ohm, 0.48 V drop at full switching
+xr1n vdd_lo s1n vss rppd w=2u l=0.65u
+xmt1 t1 itail vss vss sg13_lv_nmos w=100u l=0.26u ng=20        $ 4 mA, 20x the diode
+
+* interstage coupling
+xc2p s1p in2p cap_cmim w=40u l=40u                           $ 2.4 pF against 0.3 pF of stage 2 gates
+xc2n s1n in2n cap_cmim w=40u l=40u
+xr2p in2p icm vss rppd w=0.5u l=10u
+xr2n in2n icm vss rppd w=0.5u l=10u
+
+* stage 2, one pair for each quad segment, current in proportion to its width
+xm2pa s2n32 in2p t2a vss sg13_lv_nmos w=96u l=0.13u ng=24     $ 4 mA a side; wider loads stage 1 more than it gains
+xm2na s2p32 in2n t2a vss sg13_lv_nmos w=96u l=0.13u ng=24
+xmt2a t2a itail vss vss sg13_lv_nmos w=200u l=0.26u ng=40      $ 8 mA, 40x the diode
+xm2pb s2n16 in2p t2b vss sg13_lv_nmos w=48u l=0.13u ng=12     $ 2 mA a side
+xm2nb s2p16 in2n t2b vss sg13_lv_nmos w=48u l=0.13u ng=12
+xmt2b t2b itail vss vss sg13_lv_nmos w=100u l=0.26u ng=20      $ 4 mA, 20x the diode
+xm2pc s2n8a in2p t2c vss sg13_lv_nmos w=24u l=0.13u ng=6      $ 1 mA a side
+xm2nc s2p8a in2n t2c vss sg13_lv_nmos w=24u l=0.13u ng=6
+xmt2c t2c itail vss vss sg13_lv_nmos w=50u l=0.26u ng=10       $ 2 mA, 10x the diode
+xm2pd s2n8b in2p t2d vss sg13_lv_nmos w=24u l=0.13u ng=6
+xm2nd s2p8b in2n t2d vss sg13_lv_nmos w=24u l=0.13u ng=6
+xmt2d t2d itail vss vss sg13_lv_nmos w=50u l=0.26u ng=10
+
+* stage 2 loads, 0.48 V drop at full switching
+xr2pa1 vdd_lo s2p32 vss rppd w=4u l=3.5u                      $ 240 ohm, two give 120 ohm
+xr2pa2 vdd_lo s2p32 vss rppd w=4u l=3.5u
+xr2na1 vdd_lo s2n32 vss rppd w=4u l=3.5u
+xr2na2 vdd_lo s2n32 vss rppd w=4u l=3.5u
+xr2pb vdd_lo s2p16 vss rppd w=4u l=3.5u                       $ 240 ohm
+xr2nb vdd_lo s2n16 vss rppd w=4u l=3.5u
+xr2pc vdd_lo s2p8a vss rppd w=2u l=3.5u                       $ 480 ohm
+xr2nc vdd_lo s2n8a vss rppd w=2u l=3.5u
+xr2pd vdd_lo s2p8b vss rppd w=2u l=3.5u
+xr2nd vdd_lo s2n8b vss rppd w=2u l=3.5u
+
+* output coupling, 5 pF a side in all, each segment 6.7x its gate capacitance
+xcopa s2p32 lo_gp32 cap_cmim w=41u l=41u                      $ 2.5 pF
+xcona s2n32 lo_gn32 cap_cmim w=41u l=41u
+xcopb s2p16 lo_gp16 cap_cmim w=29u l=29u                      $ 1.26 pF
+xconb s2n16 lo_gn16 cap_cmim w=29u l=29u
+xcopc s2p8a lo_gp8a cap_cmim w=20.5u l=20.5u                  $ 0.63 pF
+xconc s2n8a lo_gn8a cap_cmim w=20.5u l=20.5u
+xcopd s2p8b lo_gp8b cap_cmim w=20.5u l=20.5u
+xcond s2n8b lo_gn8b cap_cmim w=20.5u l=20.5u
+
+.ends odira_lobuf

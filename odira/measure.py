@@ -1,0 +1,282 @@
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+POINTS = 64
+LEAST_ROWS = 16
+SUPPLIES = [["v(vdd)", "i(vvdd)"], ["v(vdd_lo)", "i(vvdd_lo)"]]
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+class MeasureError(Exception):
+    pass
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.strip().lower())
+    if not match:
+        raise MeasureError(f"not a number: {text!r}")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def place(name):
+    return Path(os.environ.get("SIGNOFF_DIR", ".")) / name
+
+
+def read(path, names):
+    """Time and the named columns of a file from ngspice wrdata with wr_singlescale and wr_vecnames."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    header = lines[0].lower().split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: the first line must name the columns, time first")
+    rows = [(index, line.split()) for index, line in enumerate(lines[1:], 2) if line.strip()]
+    if len(rows) < LEAST_ROWS:
+        raise MeasureError(f"{path}: {len(rows)} time points, fewer than {LEAST_ROWS}")
+
+    data = np.empty((len(rows), len(header)))
+    for row, (line_number, words) in enumerate(rows):
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{line_number}: {len(words)} values under {len(header)} names")
+        try:
+            data[row] = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{line_number}: not a number") from None
+    if not np.isfinite(data).all():
+        raise MeasureError(f"{path}: holds nan or inf")
+    time = data[:, 0]
+    if (np.diff(time) <= 0).any():
+        raise MeasureError(f"{path}: time does not increase")
+
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} among {' '.join(header[1:])}")
+    return time, {name: data[:, header.index(name.lower())] for name in names}
+
+
+def resample(time, values, frequency, start, periods, harmonic=1):
+    """Values on a uniform grid of POINTS a period over whole periods from start."""
+    period = 1 / frequency
+    stop = start + periods * period
+    if periods < 1 or start < time[0] or stop > time[-1] + 1e-3 * period:
+        raise MeasureError(f"window {start:.4g} s to {stop:.4g} s is not inside the record, {time[0]:.4g} s to {time[-1]:.4g} s")
+
+    # linear interpolation loses up to sinc^2(f h) of a tone, 0.07 dB at h = T/20
+    steps = np.diff(time)[(time[1:] > start) & (time[:-1] < stop)]
+    if steps.max() > period / (20 * harmonic):
+        raise MeasureError(f"time step of {steps.max():.3g} s in the window is longer than a twentieth of the tone's period")
+
+    uniform = start + np.arange(periods * POINTS) * (period / POINTS)
+    return np.interp(uniform, time, values)
+
+
+def phasors(time, values, frequency, start, periods, harmonic=1):
+    """Complex peak amplitude at harmonic * frequency in each period of the window."""
+    cycles = resample(time, values, frequency, start, periods, harmonic).reshape(periods, POINTS)
+    kernel = np.exp(-2j * np.pi * harmonic * np.arange(POINTS) / POINTS)
+    return 2 * cycles @ kernel / POINTS
+
+
+def milliwatts(peak, resistance):
+    return np.abs(peak) ** 2 / (2 * resistance) * 1e3
+
+
+def dbm(power_mw):
+    if not power_mw > 0:
+        raise MeasureError("no power in the tone")
+    return 10 * np.log10(power_mw)
+
+
+def tone_dbm(time, values, frequency, resistance, start, periods, harmonic=1):
+    return dbm(milliwatts(phasors(time, values, frequency, start, periods, harmonic).mean(), resistance))
+
+
+def envelope_mw(time, values, frequency, resistance, start, periods):
+    return milliwatts(phasors(time, values, frequency, start, periods), resistance)
+
+
+def supply_mw(time, pairs, frequency, start, periods):
+    """Mean power that the supplies deliver, from (voltage, branch current) pairs."""
+    total = 0.0
+    for voltage, current in pairs:
+        # ngspice gives a source that delivers power a negative branch current
+        total -= 1e3 * np.mean(resample(time, voltage, frequency, start, periods) * resample(time, current, frequency, start, periods))
+    if not total > 0:
+        raise MeasureError(f"supply power is {total:.4g} mW, so a current has the wrong sign or is missing")
+    return total
+
+
+def rising_edge(time, values, least_swing):
+    low, high = values.min(), values.max()
+    if high - low < least_swing:
+        raise MeasureError(f"no edge: the waveform swings {high - low:.3g} V, less than {least_swing:.3g} V")
+    middle = (low + high) / 2
+    above = values > middle
+    crossings = np.flatnonzero(~above[:-1] & above[1:])
+    if not crossings.size:
+        raise MeasureError("the waveform has no rising edge")
+    index = crossings[0]
+    return time[index] + (middle - values[index]) * (time[index + 1] - time[index]) / (values[index + 1] - values[index])
+
+
+def wake(time, values, enable, frequency, resistance, final_periods=20, tolerance_db=1.0, least_swing=0.1):
+    """Wake time in seconds, the enable edge, and the power in mW of each LO period after the edge."""
+    edge = rising_edge(time, enable, least_swing)
+    periods = int(np.floor((time[-1] - edge) * frequency + 1e-6))
+    if periods <= final_periods:
+        raise MeasureError(f"{periods} whole periods after the edge, not more than the {final_periods} that set the final power")
+    power = envelope_mw(time, values, frequency, resistance, edge, periods)
+    final = power[-final_periods:].mean()
+    if not final > 0:
+        raise MeasureError("no output power at the end of the record")
+
+    with np.errstate(divide="ignore"):
+        outside = np.flatnonzero(np.abs(10 * np.log10(power / final)) > tolerance_db)
+    if not outside.size:
+        raise MeasureError(f"the output is within {tolerance_db:g} dB of final from the edge on, so no wake-up is seen")
+    if outside[-1] >= periods - final_periods:
+        raise MeasureError(f"the output never settles within {tolerance_db:g} dB of final")
+    return (outside[-1] + 1) / frequency, edge, power
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise MeasureError(message)
+
+
+def tone_options(parser, files, one_frequency=True, start="20n", periods=40):
+    if len(files) == 1:
+        parser.add_argument("--file", dest="files", type=lambda name: [name], default=files)
+    else:
+        parser.add_argument("--files", nargs="+", default=files)
+    parser.add_argument("--signal", default="v(out)")
+    parser.add_argument("--reference", help="subtracted from signal, for a differential output")
+    if one_frequency:
+        parser.add_argument("--frequency", type=number, default=2.44e9)
+    parser.add_argument("--load", type=number, default=50.0)
+    parser.add_argument("--start", type=number, default=number(start))
+    parser.add_argument("--periods", type=int, default=periods)
+
+
+def columns(options, extra=()):
+    return [options.signal] + [options.reference] * bool(options.reference) + list(extra)
+
+
+def output(options, found):
+    return found[options.signal] - (found[options.reference] if options.reference else 0)
+
+
+def power_of(options, name, harmonic=1):
+    time, found = read(place(name), columns(options))
+    return tone_dbm(time, output(options, found), options.frequency, options.load, options.start, options.periods, harmonic)
+
+
+def expect(options, count):
+    if len(options.files) != count:
+        raise MeasureError(f"{count} files needed, {len(options.files)} given")
+
+
+def run_pout(options):
+    expect(options, len(options.frequencies))
+    supplies = options.supply or SUPPLIES
+    powers, totals = [], []
+    for name, frequency in zip(options.files, options.frequencies):
+        time, found = read(place(name), columns(options, [column for pair in supplies for column in pair]))
+        powers.append(tone_dbm(time, output(options, found), frequency, options.load, options.start, options.periods))
+        pairs = [(found[voltage], found[current]) for voltage, current in supplies]
+        totals.append(supply_mw(time, pairs, frequency, options.start, options.periods))
+    return {"pout_dbm": min(powers), "flat_db": max(powers) - min(powers), "pdc_mw": max(totals)}
+
+
+def run_steps(options):
+    expect(options, 4)
+    power = [power_of(options, name) for name in options.files]
+    return {f"step{index + 1}_db": power[index] - power[index + 1] for index in range(3)}
+
+
+def run_loft(options):
+    expect(options, 2)
+    zero, full = (power_of(options, name) for name in options.files)
+    return {"loft_dbc": zero - full}
+
+
+def run_wake(options):
+    expect(options, 1)
+    names = columns(options, [options.enable] + [options.ready] * bool(options.ready))
+    time, found = read(place(options.files[0]), names)
+    settled, edge, power = wake(time, output(options, found), found[options.enable], options.frequency, options.load,
+                                options.final_periods, options.tolerance_db, options.least_swing)
+
+    # pout after ready is the tone over the settled periods that follow ready
+    first = int(round(settled * options.frequency))
+    if options.ready:
+        first = max(first, int(np.ceil((rising_edge(time, found[options.ready], options.least_swing) - edge) * options.frequency - 1e-6)))
+    periods = len(power) - first
+    if periods < 1:
+        raise MeasureError("no whole period after ready")
+    pout = tone_dbm(time, output(options, found), options.frequency, options.load, edge + first / options.frequency, periods)
+    return {"wake_ns": settled * 1e9, "pout_dbm": pout}
+
+
+def run_tone(options):
+    expect(options, 1)
+    if not 1 <= options.harmonic < POINTS // 2:
+        raise MeasureError(f"harmonic {options.harmonic} is outside 1 to {POINTS // 2 - 1}")
+    return {options.name: power_of(options, options.files[0], harmonic=options.harmonic)}
+
+
+def parser():
+    top = Parser(prog="python3 -m odira.measure")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    pout = commands.add_parser("pout")
+    tone_options(pout, ["pout_2p40.txt", "pout_2p44.txt", "pout_2p48.txt"], one_frequency=False)
+    pout.add_argument("--frequencies", nargs="+", type=number, default=[2.40e9, 2.44e9, 2.48e9])
+    pout.add_argument("--supply", nargs=2, action="append", metavar=("VOLTAGE", "CURRENT"), help="columns of one supply, once for each")
+    pout.set_defaults(run=run_pout)
+
+    steps = commands.add_parser("steps")
+    tone_options(steps, ["steps_7.txt", "steps_6.txt", "steps_5.txt", "steps_4.txt"])
+    steps.set_defaults(run=run_steps)
+
+    loft = commands.add_parser("loft")
+    tone_options(loft, ["loft_zero.txt", "loft_full.txt"])
+    loft.set_defaults(run=run_loft)
+
+    wake = commands.add_parser("wake")
+    tone_options(wake, ["top.txt"])
+    wake.add_argument("--enable", default="v(en)")
+    wake.add_argument("--ready", help="column of the ready flag; pout is taken after its rising edge")
+    wake.add_argument("--final-periods", type=int, default=20)
+    wake.add_argument("--tolerance-db", type=float, default=1.0)
+    wake.add_argument("--least-swing", type=number, default=0.1)
+    wake.set_defaults(run=run_wake)
+
+    tone = commands.add_parser("tone")
+    tone_options(tone, ["tone.txt"])
+    tone.add_argument("--harmonic", type=int, default=1)
+    tone.add_argument("--name", default="tone_dbm")
+    tone.set_defaults(run=run_tone)
+    return top
+
+
+def main(arguments=None):
+    try:
+        options = parser().parse_args(arguments)
+        figures = options.run(options)
+    except Exception as error:
+        print(f"odira.measure: {error}".replace("\n", " "), file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
