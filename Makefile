@@ -4,8 +4,9 @@ CONFIG := signoff/odira.toml
 CORNERS := tt ss_cold ff_hot
 
 include mk/logic.mk
+include mk/lshift.mk
 
-.PHONY: all test signoff network lobuf bias powerup clean
+.PHONY: all test signoff network bias lobuf powerup clean
 
 all: rtl
 
@@ -17,7 +18,7 @@ signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
 
 # block benches, outside the rows; results go to build/signoff/odira.sim.BENCH
-network bias: rtl
+network bias lobuf powerup: rtl
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner || exit 1; done
 
 clean:

@@ -9,16 +9,17 @@ ODIRA lo feedthrough, zero and full-scale envelope in the same mismatch sample, 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out)
 
 alterparam envd=0
 reset
+save v(out)
 tran 2p 37n 0 4p
 wrdata loft_zero.txt v(out)
 destroy all
 
 alterparam envd=1.0
 reset
+save v(out)
 tran 2p 37n 0 4p
 wrdata loft_full.txt v(out)
 .endc

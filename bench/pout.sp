@@ -9,22 +9,24 @@ ODIRA output power and supply power at three frequencies, code 7, full-scale env
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vdd) i(vvdd) v(vdd_lo) i(vvdd_lo)
 
 alterparam flo=2.40g
 reset
+save v(out) v(vdd) i(vvdd) v(vdd_lo) i(vvdd_lo)
 tran 2p 37n 0 4p
 wrdata pout_2p40.txt v(out) v(vdd) i(vvdd) v(vdd_lo) i(vvdd_lo)
 destroy all
 
 alterparam flo=2.44g
 reset
+save v(out) v(vdd) i(vvdd) v(vdd_lo) i(vvdd_lo)
 tran 2p 37n 0 4p
 wrdata pout_2p44.txt v(out) v(vdd) i(vvdd) v(vdd_lo) i(vvdd_lo)
 destroy all
 
 alterparam flo=2.48g
 reset
+save v(out) v(vdd) i(vvdd) v(vdd_lo) i(vvdd_lo)
 tran 2p 37n 0 4p
 wrdata pout_2p48.txt v(out) v(vdd) i(vvdd) v(vdd_lo) i(vvdd_lo)
 .endc

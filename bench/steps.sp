@@ -9,28 +9,31 @@ ODIRA coarse steps, codes 7 6 5 4, full-scale envelope at 2.44 GHz
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out)
 
 alterparam code=7
 reset
+save v(out)
 tran 2p 37n 0 4p
 wrdata steps_7.txt v(out)
 destroy all
 
 alterparam code=6
 reset
+save v(out)
 tran 2p 37n 0 4p
 wrdata steps_6.txt v(out)
 destroy all
 
 alterparam code=5
 reset
+save v(out)
 tran 2p 37n 0 4p
 wrdata steps_5.txt v(out)
 destroy all
 
 alterparam code=4
 reset
+save v(out)
 tran 2p 37n 0 4p
 wrdata steps_4.txt v(out)
 .endc

@@ -29,11 +29,11 @@ xseq clk rst_n en gain0 gain1 gain2 bias_en_l bias_en_ln lo_en_l lo_en_ln
 set wr_singlescale
 set wr_vecnames
 save v(out) v(en) v(ready) v(core_en) v(xdut.lo_gp32) v(xdut.lo_gn32) v(xdut.xbias.vgq)
-tran 2p 380n 0 4p
+tran 2p 350n 0 4p
 let gate_cm = (v(xdut.lo_gp32)+v(xdut.lo_gn32))/2
 meas tran t_core_en when v(core_en)=0.6 rise=1
 meas tran gate_cm_core_en find gate_cm at=t_core_en
-meas tran gate_cm_final avg gate_cm from=340n to=380n
+meas tran gate_cm_final avg gate_cm from=330n to=350n
 meas tran t_ready when v(ready)=0.6 rise=1
 print gate_cm_core_en gate_cm_final
 wrdata top.txt v(out) v(en) v(ready)

@@ -30,7 +30,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
    * - R4
      - A 14 mA single-stage LO buffer on 1.08 V gives the quad gates 0.47 V peak differential, short of 0.55 V.
      - Serious
-     - The buffer is two stages of resistively loaded pairs, 4 mA then 16 mA, with 5 pF of cap_cmim a side. The gate swing is still short of 0.55 V at the hot corner, which is recorded in the design notes.
+     - The buffer is two stages of resistively loaded pairs, 4 mA then 16 mA, with 5 pF of cap_cmim a side. The gate swing is 0.57 V at tt, 0.56 V at ss_cold and 0.51 V at ff_hot, with eta of 0.86, 0.90 and 0.70 at code 7 (see the design notes).
      - ``lobuf`` (make lobuf) prints gate swing and eta at codes 7 and 6. Row pdc covers the power.
    * - R5
      - The chokes and balun lose more than 1.0 dB.
@@ -60,13 +60,13 @@ The plan was reviewed before design work by reading and hand calculation, and a 
    * - R10
      - A level shifter can power up on when vdd rises before vdd_lo.
      - Minor
-     - A steering device in each shifter holds the latch off while its input is low, whatever the order of the rails.
-     - ``powerup`` (make powerup) and the level shifter's own power-up bench.
+     - A PMOS on the latch's n1 node, gated by y, doubles its pull-up while y is low, so the latch powers up off whatever the order of the rails, and a small NMOS holds n2 low while vdd_lo is off.
+     - ``powerup`` (make powerup) prints the macro's vdd current and the shifter outputs for both orders of the rails, and ``make lshift`` runs the shifter's own power-up bench at every corner and crossing.
    * - S1
      - The rails move together in every corner, but the supply ranges allow vdd = 3.6 V with vdd_lo = 1.08 V, where the HV NMOS of a level shifter has 0.2 V of overdrive against PMOS with 2.8 V.
      - Serious
-     - The shifter is sized for that case, including slow NMOS with fast PMOS.
-     - Row lshift_cross (vdd 3.6 V, vdd_lo 1.08 V at every corner) and make lshift for the sf crossing.
+     - The latch PMOS are 0.4/1 um against 30 um and 20 um pull-downs, so the shifter flips with vdd_lo down to 0.80 V at ss, -40 C, 3.6 V and 0.76 V at sf, -40 C, 3.6 V.
+     - Rows lshift_cross_rise and lshift_cross_fall (vdd 3.6 V with vdd_lo 1.08 V at every corner), and ``make lshift`` for the sf and fs crossings, which the corners cannot give.
    * - S2
      - A power-down bench that starts from an operating point with every enable low never sees a gate clamp that is missing, because leakage has already settled the node.
      - Serious

@@ -21,8 +21,8 @@ xsct itail bias_en_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1     $ tail gate clam
 xscm icm bias_en_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1    $ replica clamp in power-down
 
 * stage 1
-xm1p s1n inp t1 vss sg13_lv_nmos w=32u l=0.13u ng=8          $ 2 mA a side, switches fully on 0.3 V
-xm1n s1p inn t1 vss sg13_lv_nmos w=32u l=0.13u ng=8
+xm1p s1n inp t1 vss sg13_lv_nmos w=128u l=0.13u ng=32         $ 2 mA a side; wide for gm, the pole is at the output
+xm1n s1p inn t1 vss sg13_lv_nmos w=128u l=0.13u ng=32
 xr1p vdd_lo s1p vss rppd w=2u l=0.65u                        $ 120 ohm, 0.48 V drop at full switching
 xr1n vdd_lo s1n vss rppd w=2u l=0.65u
 xmt1 t1 itail vss vss sg13_lv_nmos w=100u l=0.26u ng=20        $ 4 mA, 20x the diode

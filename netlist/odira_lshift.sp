@@ -1,15 +1,16 @@
 .subckt odira_lshift a a_n y y_n vdd vss
 
 * pull-downs
-xn1 n1 a vss vss sg13_hv_nmos w=30u l=0.45u ng=2 $ beats xp1 and xp3 together down to vdd_lo 0.76 V (sf, -40 C, 3.6 V)
+xn1 n1 a vss vss sg13_hv_nmos w=30u l=0.45u ng=2 $ beats xp1 and xp3 together with vdd_lo down to 0.8 V at -40 C
 xn2 n2 a_n vss vss sg13_hv_nmos w=20u l=0.45u ng=2 $ beats xp2 alone, kept narrow for a light n2
 
 * latch
-xp1 n1 n2 vdd vdd sg13_hv_pmos w=0.4u l=1u ng=1 $ weak so that 0.2 V of overdrive on xn1 still wins
+xp1 n1 n2 vdd vdd sg13_hv_pmos w=0.4u l=1u ng=1 $ weak, so that xn1 wins at the lowest vdd_lo
 xp2 n2 n1 vdd vdd sg13_hv_pmos w=0.4u l=1u ng=1 $ same as xp1, sets the rise time of n2
 
 * off-state hold
-xp3 n1 y vdd vdd sg13_hv_pmos w=0.4u l=1u ng=1 $ doubles the n1 pull-up while y is low, so the latch rises off at power-up
+xp3 n1 y vdd vdd sg13_hv_pmos w=0.4u l=1u ng=1 $ doubles the n1 pull-up while y is low, so the latch powers up off
+xn3 n2 n1 vss vss sg13_hv_nmos w=0.4u l=1u ng=1 $ holds n2 low while vdd_lo is off, so the y buffer draws no current
 
 * y buffer
 xp4 b1 n2 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ smallest load on n2

@@ -57,4 +57,6 @@ Tests (measurement code and the sequencer's self-checking testbench):
 
     make test
 
+The chip must take en low and wait for the sequencer to drop bias_en before it removes vdd_lo, because a level shifter that is on keeps its state without vdd_lo.
+
 Block benches outside the rows are make targets: `make network`, `make bias`, `make lobuf`, `make powerup` and `make lshift`.
