@@ -36,26 +36,27 @@ rb6n cen blk6_ln 100
 save i(vvdd) i(vvdd_lo) v(vdd) v(xdut.vp) v(xdut.itail) v(xdut.icm) v(xdut.xbias.nref) v(xdut.xbias.vgq)
 + v(xdut.lo_gp32) v(xdut.lo_gn32) v(xdut.lo_gp16) v(xdut.lo_gn16) v(xdut.lo_gp8a) v(xdut.lo_gn8a) v(xdut.lo_gp8b) v(xdut.lo_gn8b)
 + v(xdut.bias_en) v(xdut.lo_en) v(xdut.blk6) v(xdut.blk0) v(xdut.ia) v(xdut.ib)
-tran 2p 376n 0 4p
+tran 2p 596n 0 4p
 
-* two windows of 61 lo periods each, 200 ns and 253 ns after bias_en falls
+* two windows of 61 lo periods each, 300 ns and 500 ns after bias_en falls, because the lo buffer's
+* tail nodes take about 300 ns to settle on leakage at 105 C
 let isupply = -(i(vvdd) + i(vvdd_lo))
-meas tran ipd_first avg isupply from=270n to=295n
-meas tran ipd_second avg isupply from=350.5n to=375.5n
+meas tran ipd_first avg isupply from=370.5n to=395.5n
+meas tran ipd_second avg isupply from=570.5n to=595.5n
 
 * every gate of a switched-off block at its rail
-meas tran vp_end find v(xdut.vp) at=375n
-meas tran vdd_end find v(vdd) at=375n
-meas tran itail_end find v(xdut.itail) at=375n
-meas tran icm_end find v(xdut.icm) at=375n
-meas tran nref_end find v(xdut.xbias.nref) at=375n
-meas tran vgq_end find v(xdut.xbias.vgq) at=375n
-meas tran ia_end find v(xdut.ia) at=375n
-meas tran ib_end find v(xdut.ib) at=375n
-meas tran gate32_max max v(xdut.lo_gp32) from=270n to=375n
-meas tran gate8_max max v(xdut.lo_gp8b) from=270n to=375n
-meas tran enables_max max v(xdut.bias_en) from=270n to=375n
-meas tran blk_max max v(xdut.blk6) from=270n to=375n
+meas tran vp_end find v(xdut.vp) at=595n
+meas tran vdd_end find v(vdd) at=595n
+meas tran itail_end find v(xdut.itail) at=595n
+meas tran icm_end find v(xdut.icm) at=595n
+meas tran nref_end find v(xdut.xbias.nref) at=595n
+meas tran vgq_end find v(xdut.xbias.vgq) at=595n
+meas tran ia_end find v(xdut.ia) at=595n
+meas tran ib_end find v(xdut.ib) at=595n
+meas tran gate32_max max v(xdut.lo_gp32) from=370n to=595n
+meas tran gate8_max max v(xdut.lo_gp8b) from=370n to=595n
+meas tran enables_max max v(xdut.bias_en) from=370n to=595n
+meas tran blk_max max v(xdut.blk6) from=370n to=595n
 
 * the mirror diodes ia and ib hold themselves near their leakage level, so they are printed and not judged
 let unclamped = (vdd_end - vp_end gt 0.05) + (itail_end gt 0.05) + (icm_end gt 0.05) + (nref_end gt 0.05)

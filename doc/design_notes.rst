@@ -88,5 +88,25 @@ Benches
 **The top bench's operating point failed at ss_cold.**
 Before the first event, the sequencer's outputs are unknown, and the DAC bridges drove them at half of vdd_lo, which left every level shifter between states, and ngspice found no operating point. The bridges now drive an unknown output low, which is the state that reset gives.
 
+**The two power-down windows disagreed at tt, 105 C.**
+The first whole sign-off run took the power-down current 200 and 280 ns after bias_en fell and read 0.30 and 0.46 uA, so the bench reported no figure. Almost all of it comes from vdd_lo. After power-down, the LO buffer's tail nodes fall on leakage alone, from 0.46 V at 100 ns to 16 mV at 375 ns, and as they fall the off pairs above them leak more (about 1.6 times for the last 24 mV at 105 C). The current settles near 0.5 uA, a twentieth of the limit. The windows were moved to 300 and 500 ns after bias_en falls, where the tail nodes have settled, and the rule that they agree within 10% and 0.1 uA was kept.
+
 **The sequencer runs once in an ngspice process.**
 Icarus cannot be restarted inside ngspice, so a second transient or a reset leaves every sequencer output at 0. A deck with the sequencer runs exactly one transient, and it depends on ``make rtl``, because d_cosim waits forever for a missing image.
+
+Sign-off runs
+-------------
+
+The CPU time of every whole ``signoff run signoff/odira.toml`` is recorded here. The top bench at ss_cold is the longest single run, so it sets the wall time on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+     - Wall time on 8 cores
+     - Verdict
+   * - first, before the power-down windows moved
+     - 94 min (5617 s user, 22 s system)
+     - 16 min
+     - FAIL on pdown at tt, 105 C (no figure, windows disagreed)

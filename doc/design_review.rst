@@ -71,4 +71,4 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - A power-down bench that starts from an operating point with every enable low never sees a gate clamp that is missing, because leakage has already settled the node.
      - Serious
      - The clamps are in place on every switched-off gate.
-     - ``pdown`` starts awake at code 7 with the LO running, drops the enables in the sequencer's order, takes the current in two later windows that must agree and requires every clamped gate at its rail.
+     - ``pdown`` starts awake at code 7 with the LO running, drops the enables in the sequencer's order (from sources, not from the sequencer itself, to keep the run to one transient), takes the current 300 and 500 ns after bias_en falls in two windows that must agree, and requires every clamped gate at its rail.

@@ -28,21 +28,24 @@ ODIRA is a polar-transmitter power mixer for IHP SG13G2. It is a double-balanced
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads. No layout is drawn yet, so none is from an extracted netlist. The run that made each figure is named; `signoff sim` runs one bench at one corner.
+Every figure below is from the schematic with estimated wire loads, simulated by `signoff run signoff/odira.toml` in CI. No layout is drawn yet, so none is from an extracted netlist. The LO feedthrough is the worst of ten fixed-seed mismatch samples at tt, and the power-down current is taken at 105 C at each corner's process and supplies.
 
-| row | limit | tt | ss_cold | ff_hot | run |
+| row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| pout_max (dBm, lowest of three frequencies) | at least 3 | 6.34 | | 3.48 | pout |
-| function_tt, function (dBm after ready) | at least 3 | 5.91 | | | top |
-| wakeup (ns) | at most 300 | 261 | | | top |
-| coarse_step_1/2/3 (dB) | 5 to 7 | 5.49 / 5.83 / 5.94 | 5.50 / 5.83 / 5.94 | | steps |
-| lo_feedthrough (dBc) | at most -30 | -73 (no mismatch) | | | loft |
-| pdown (uA at 105 C) | at most 10 | 0.39 | | | pdown |
-| pdc (mW, tt only) | at most 100 | 97.5 | | 110.9 | pout |
-| flatness (dB, stretch) | at most 0.5 | 0.14 | | 0.18 | pout |
-| noise (dBm/Hz, stretch, estimate) | at most -150 | -144.3 | -144.0 | -146.4 | noise |
+| pout_max (dBm, lowest of three frequencies) | at least 3 | 7.46 | 7.71 | 5.64 | pout |
+| function_tt, function (dBm after ready) | at least 3 | 7.29 | 7.68 | 5.44 | top |
+| wakeup (ns) | at most 300 | 240.6 | 255.7 | 230.7 | top |
+| coarse_step_1 (dB) | 5 to 7 | 5.55 | 5.56 | 5.49 | steps |
+| coarse_step_2 (dB) | 5 to 7 | 5.84 | 5.84 | 5.83 | steps |
+| coarse_step_3 (dB) | 5 to 7 | 5.94 | 5.94 | 5.94 | steps |
+| lo_feedthrough (dBc) | at most -30 | -38.4 | | | loft |
+| pdown (uA at 105 C) | at most 10 | 0.47 | 0.015 | 1.89 | pdown |
+| pdc (mW, tt only) | at most 100 | 98.4 | | | pout |
+| flatness (dB, stretch) | at most 0.5 | 0.09 | 0.08 | 0.15 | pout |
+| noise (dBm/Hz, stretch, estimate from .noise) | at most -150 | -144.3 | -144.0 | -146.4 | noise |
+| lshift_cross_rise, fall (ns, vdd 3.6 V, vdd_lo 1.08 V) | at most 5 | 1.63, 0.76 | 1.68, 0.84 | 1.70, 0.73 | lshift |
 
-Rows that are not met, and parts that are not built, are listed in signoff/pending, which CI prints.
+The LO buffer bench (``make lobuf``) gives the quad gates 0.57, 0.56 and 0.51 V peak differential at tt, ss_cold and ff_hot, with switching efficiencies of 0.86, 0.90 and 0.70 at code 7. The sequencer's Icarus testbench reports no failure and no unknown output after reset. The Python model and the sequencer's OpenROAD flow are not built, so im3, model_agree and the flow rows have no figure. Rows that are not met, and parts that are not built, are listed in signoff/pending, which CI prints.
 
 ## Use
 
