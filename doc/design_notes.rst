@@ -110,3 +110,7 @@ The CPU time of every whole ``signoff run signoff/odira.toml`` is recorded here.
      - 94 min (5617 s user, 22 s system)
      - 16 min
      - FAIL on pdown at tt, 105 C (no figure, windows disagreed)
+   * - second, with the power-down windows at 300 and 500 ns
+     - 115 min (6892 s user, 24 s system)
+     - 17 min
+     - OPEN (every failing item is in signoff/pending)
