@@ -65,7 +65,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
    * - S1
      - The rails move together in every corner, but the supply ranges allow vdd = 3.6 V with vdd_lo = 1.08 V, where the HV NMOS of a level shifter has 0.2 V of overdrive against PMOS with 2.8 V.
      - Serious
-     - The latch PMOS are 0.4/1 um against 30 um and 20 um pull-downs, so the shifter flips with vdd_lo down to 0.80 V at ss, -40 C, 3.6 V and 0.76 V at sf, -40 C, 3.6 V.
+     - The latch PMOS are 0.4/1 um against 30 um and 20 um pull-downs, so the shifter flipped with vdd_lo down to 0.80 V at ss, -40 C, 3.6 V and 0.76 V at sf, -40 C, 3.6 V. That margin was measured before the small n2 hold device was added, and has not been measured again since. With it, the shifter switches at vdd_lo of 1.08 V at every corner and crossing.
      - Rows lshift_cross_rise and lshift_cross_fall (vdd 3.6 V with vdd_lo 1.08 V at every corner), and ``make lshift`` for the sf and fs crossings, which the corners cannot give.
    * - S2
      - A power-down bench that starts from an operating point with every enable low never sees a gate clamp that is missing, because leakage has already settled the node.
