@@ -10,7 +10,7 @@ include mk/crossings.mk
 include mk/mismatch.mk
 include mk/stress.mk
 
-.PHONY: all test signoff network bias lobuf powerup clean
+.PHONY: all test signoff network bias lobuf powerup model flow two-tone clean
 
 all: rtl
 
@@ -21,9 +21,17 @@ test: rtl
 signoff: rtl extracted
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) $(SIGNOFF) run $$config || exit 1 ;; esac; done
 
-# block benches, outside the rows; results go to build/signoff/odira.sim.BENCH
-network bias lobuf powerup: rtl
+# block benches and the model, one at a time; results go to build/signoff/odira.sim.BENCH
+network bias lobuf powerup model: rtl extracted
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner || exit 1; done
+
+# the sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
+
+# two tones through the whole macro at tt, outside CI; its IM3 is compared with the model's
+two-tone: rtl extracted
+	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --out build/two_tone
 
 clean:
 	rm -rf build

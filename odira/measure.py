@@ -160,6 +160,17 @@ def wake(time, values, enable, frequency, resistance, final_periods=20, toleranc
     return (outside[-1] + 1) / frequency, edge, power
 
 
+def two_tone_lines(time, values, carrier, spacing, start, envelope_periods):
+    """Peak amplitude of the lines at carrier + k spacing / 2, k = -3, -1, 1, 3, over whole envelope periods of 2 / spacing."""
+    duration = envelope_periods * 2 / spacing
+    carrier_periods = duration * carrier
+    if envelope_periods < 1 or abs(carrier_periods - round(carrier_periods)) > 1e-6:
+        raise MeasureError(f"{envelope_periods} envelope periods hold {carrier_periods:.6g} carrier periods, not a whole number")
+    uniform = resample(time, values, carrier, start, int(round(carrier_periods)))
+    spectrum = 2 * np.abs(np.fft.rfft(uniform)) / len(uniform)
+    return {order: spectrum[int(round((carrier + order * spacing / 2) * duration))] for order in (-3, -1, 1, 3)}
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise MeasureError(message)
@@ -254,6 +265,18 @@ def run_tone(options):
     return {options.name: power_of(options, options.files[0], harmonic=options.harmonic)}
 
 
+def run_two_tone(options):
+    expect(options, 1)
+    time, found = read(place(options.files[0]), columns(options))
+    lines = two_tone_lines(time, output(options, found), options.frequency, options.spacing, options.start, options.envelope_periods)
+    if not min(lines[-1], lines[1]) > 0:
+        raise MeasureError("no power in a tone")
+    lower = 20 * np.log10(lines[-3] / lines[-1])
+    upper = 20 * np.log10(lines[3] / lines[1])
+    return {"im3_dbc": max(lower, upper), "im3_lower_dbc": lower, "im3_upper_dbc": upper,
+            "tone_dbm": dbm(milliwatts(lines[1], options.load))}
+
+
 def parser():
     top = Parser(prog="python3 -m odira.measure")
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
@@ -280,6 +303,12 @@ def parser():
     wake.add_argument("--tolerance-db", type=float, default=1.0)
     wake.add_argument("--least-swing", type=number, default=0.1)
     wake.set_defaults(run=run_wake)
+
+    two_tone = commands.add_parser("two-tone")
+    tone_options(two_tone, ["two_tone.txt"], start="30n")
+    two_tone.add_argument("--spacing", type=number, default=20e6)
+    two_tone.add_argument("--envelope-periods", type=int, default=2)
+    two_tone.set_defaults(run=run_two_tone)
 
     tone = commands.add_parser("tone")
     tone_options(tone, ["tone.txt"])

@@ -257,3 +257,40 @@ def test_command_line(folder):
     assert done.returncode != 0 and done.stdout == "" and done.stderr.count("\n") == 1
     done = subprocess.run(command + ["--periods", "many"], capture_output=True, text=True, cwd=root)
     assert done.returncode != 0 and done.stderr.count("\n") == 1
+
+
+# two tones
+
+def two_tones(lower, upper, carrier=1e9, spacing=100e6):
+    def wave(time):
+        total = np.zeros_like(time)
+        for order, amplitude in ((-3, lower), (-1, 1.0), (1, 1.0), (3, upper)):
+            total += amplitude * np.cos(2 * np.pi * (carrier + order * spacing / 2) * time + 0.3 * order)
+        return total
+    return wave
+
+
+def test_two_tone_im3_takes_the_worse_side_in_either_order(tmp_path, capsys):
+    arguments = ["two-tone", "--frequency", "1g", "--spacing", "100meg", "--start", "0", "--envelope-periods", "2"]
+    found = {}
+    for name, (lower, upper) in {"a": (0.01, 0.02), "b": (0.02, 0.01)}.items():
+        path = tmp_path / f"{name}.txt"
+        time = np.arange(0, 40e-9 + 1e-13, 1 / (1e9 * 64))
+        write(path, time, {"v(out)": two_tones(lower, upper)(time)})
+        found[name] = figures(capsys, arguments + ["--file", str(path)])
+    for name in found:
+        assert found[name]["im3_dbc"] == pytest.approx(20 * np.log10(0.02), abs=0.01)
+        # 1 V peak tones into 50 ohm: 10 mW
+        assert found[name]["tone_dbm"] == pytest.approx(10.0, abs=0.01)
+    assert found["a"]["im3_upper_dbc"] > found["a"]["im3_lower_dbc"]
+    assert found["b"]["im3_lower_dbc"] > found["b"]["im3_upper_dbc"]
+
+
+def test_two_tone_needs_whole_carrier_periods(tmp_path):
+    time = np.arange(0, 40e-9, 1 / (1e9 * 64))
+    with pytest.raises(MeasureError, match="not a whole number"):
+        measure.two_tone_lines(time, two_tones(0.01, 0.01)(time), 1.003e9, 100e6, 0.0, 2)
+
+
+def test_two_tone_missing_record_fails(tmp_path, capsys):
+    assert measure.main(["two-tone", "--file", str(tmp_path / "absent.txt")]) == 1

@@ -1,0 +1,16 @@
+ODIRA model comparison: the macro's output power at code 7, 2.44 GHz, full-scale envelope
+.include netlist/odira.sp
+.include bench/load.sp
+.param flo=2.44g envd=1.0 code=7 bias_on=1 lo_on=1 lo_start=0
+.include bench/fixture.sp
+.include bench/held.sp
+.option method=gear reltol=1e-4 klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out)
+tran 2p 37n 0 10p
+wrdata pout.txt v(out)
+.endc
+.end
