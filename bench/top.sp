@@ -34,7 +34,7 @@ xseq clk rst_n en gain0 gain1 gain2 bias_en_l bias_en_ln lo_en_l lo_en_ln
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(en) v(ready) v(core_en) v(xdut.lo_gp32) v(xdut.lo_gn32) v(xdut.xbias.vgq)
+save v(out) v(en) v(ready) v(core_en) v(bias_en_l) v(lo_en_l) v(xdut.lo_gp32) v(xdut.lo_gn32) v(xdut.xbias.vgq)
 tran 2p 270n 0 20p
 let gate_cm = (v(xdut.lo_gp32)+v(xdut.lo_gn32))/2
 meas tran t_core_en when v(core_en)=0.6 rise=1
@@ -42,6 +42,6 @@ meas tran gate_cm_core_en find gate_cm at=t_core_en
 meas tran gate_cm_final avg gate_cm from=250n to=270n
 meas tran t_ready when v(ready)=0.6 rise=1
 print gate_cm_core_en gate_cm_final
-wrdata top.txt v(out) v(en) v(ready)
+wrdata top.txt v(out) v(en) v(ready) v(bias_en_l) v(lo_en_l) v(core_en)
 .endc
 .end

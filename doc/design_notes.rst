@@ -307,6 +307,24 @@ Noise
 **The output noise estimate is -144 dBm/Hz at tt, against -150 dBm/Hz.**
 The ``noise`` bench (an estimate from .noise with the quad held in one state) gives -144.3, -144.0 and -146.4 dBm/Hz at tt, ss_cold and ff_hot. About 85% comes from the reference chain and vp, which the 12.5x V/I sources multiply up (the reference diode, the bench's reference mirror, the 2x mirror and the PMOS reference diode). A low-pass filter on vp of rppd and cap_cmim near 1.6 MHz gave -152.1 dBm/Hz at tt in a trial, but its 100 ns time constant must be bypassed during the wake-up, as vgq's fast path is. This row is a stretch row and stays open.
 
+Model
+-----
+
+**The model is built from the same blocks as the macro, so it agrees closely on maximum power.**
+The ``model`` bench characterises the V/I converter into the arrays (a DC sweep), the arrays at every gain code (operating points with the quad held in one state), the LO buffer driving the core at every code (a 30 ns transient each, eta taken as the drain current fundamental in phase with the output over the last two windows of 20 periods, which must agree within 0.05 dB) and the output network, and then runs the macro's own output-power transient at code 7 and 2.44 GHz. In scratch runs of the bench on the netlists of the first model commit (extracted core), the model's maximum output power was 7.663, 7.965 and 6.137 dBm at tt, ss_cold and ff_hot against 7.663, 7.957 and 6.143 dBm from the transistors, so agree_db was 0.000, 0.008 and -0.006 dB. The agreement is this close because eta is measured with the real LO buffer, the real core and the real load; what the model leaves out is the level shifters and the sequencer, which do not bear on the tone once the enables are settled. The model's coarse steps (5.55/5.81/5.91 dB at tt) match the ``steps`` bench within 0.01 dB. eta is above 1 at codes 1 to 3 (1.20 at code 1), because the quad's gate-to-drain coupling and the drain capacitance add a fundamental that is independent of the tiny array current; it does not touch the rows. Across the band the model moves with the network alone (it takes eta at 2.44 GHz), so it rises by 0.06 dB from 2.40 to 2.48 GHz where the transistors fall by 0.07 dB.
+
+**The transistors' two-tone IM3 is worse than the model's at 20 MHz tone spacing.**
+The model gives -45.6, -47.2 and -43.1 dBc at tt, ss_cold and ff_hot for the polar two-tone envelope at half of full scale. The whole macro was run once at tt with the same envelope (``make two-tone``, bench ``two_tone``: the envelope A abs(cos(pi df t)) and the LO inverted wherever cos(pi df t) is negative, two envelope periods after 30 ns of settling, on the extracted core and the netlists of the first model commit). With df = 20 MHz it gave -33.3 dBc at the lower product and -42.4 dBc at the upper one. A scratch run of the same deck with df = 5 MHz and one envelope period of 400 ns gave -40.9 and -44.6 dBc. The products fall as the spacing narrows and are unequal on the two sides, which a static transfer cannot give, so the difference is the memory of the envelope path (the 200 ohm source into the V/I pair and the arrays' gate capacitance) against the LO's phase flips, which the model leaves out by design. It still meets -30 dBc at 20 MHz, four times the spacing at which it came within 5 dB of the model. The 20 MHz transistor run took 234 s and the 5 MHz one 412 s of CPU time. The model's two-tone evaluation takes 1.4 ms and its whole evaluation from the characterisation files 0.15 s, so it is over 10^5 times faster than the transistor run once the blocks are characterised; the whole ``model`` bench, characterisation and the macro's comparison transient included, takes about 2.5 minutes a corner.
+
+**Halving the V/I's degeneration does not break the IM3 row.**
+A degeneration resistor drawn at half its value moves the model's IM3 at tt from -45.6 to -38.1 dBc (transfer sweep alone), still inside -30 dBc, and the transistors move with the model, so it cannot serve as the planted fault of the model. A V/I source drawn with 8 fingers instead of 10 leaves a current difference at zero envelope that the LO's phase flips turn into a square wave, and gives -24.6 dBc at tt. That is the planted fault aimed at the model.
+
+Sequencer layout
+----------------
+
+**The first hold repair left 88 ps.**
+The sequencer goes through the kit's stock OpenROAD flow at 40 MHz (30% utilisation, tracks on the cells' grid, clock tree clusters of 8) and is timed on its final layout with parasitics at the slow and fast corners with 5% derates, one corner at a time. With a hold margin of 0.1 ns in the flow, the worst hold slack was 0.088 ns at the fast corner (gain_q[2] to blk[2]); with 0.2 ns it is 0.180 ns. The run has no detailed-route violation, and its worst setup slack is 7.0 ns at the slow corner, on the bound of rst_n into a reset pin. en and rst_n are asynchronous to clk, so the constraints bound them to 10 ns and drop their hold checks. The flow takes under a minute.
+
 Benches
 -------
 

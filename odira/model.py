@@ -249,7 +249,10 @@ def evaluate(folder):
     }
     for index, step in enumerate(steps, 1):
         figures[f"step{index}_model_db"] = step
+    for frequency, power in zip(("2p40", "2p44", "2p48"), band):
+        figures[f"pout_{frequency}_model_dbm"] = power
     for code in CODES:
+        figures[f"pout_c{code}_model_dbm"] = power_dbm(code)
         figures[f"mirror_c{code}"] = mirror[code]
         figures[f"eta_c{code}"] = efficiency[code]
     figures["g_full_ma"] = 1e3 * float(gain(1.0))
