@@ -36,7 +36,7 @@ rb6n cen blk6_ln 100
 set wr_singlescale
 set wr_vecnames
 save v(xdut.xbias.vgq) v(xdut.lo_gp32) v(xdut.lo_gn32) v(xdut.lo_gp8b) v(xdut.lo_gn8b) v(out) v(xdut.icm)
-+ v(xdut.xlobuf.in2p) v(xdut.xlobuf.in2n)
++ v(xdut.xlobuf.in2p) v(xdut.xlobuf.in2n) v(xdut.vp) v(xdut.xbias.vpd)
 tran 2p 300n 0 10p
 let cm32 = (v(xdut.lo_gp32)+v(xdut.lo_gn32))/2
 let cm8 = (v(xdut.lo_gp8b)+v(xdut.lo_gn8b))/2
@@ -53,6 +53,17 @@ meas tran icm_at_lo find v(xdut.icm) at=84n
 meas tran in2cm_at_lo find in2cm at=84n
 meas tran icm_at_core find v(xdut.icm) at=135n
 meas tran icm_final avg v(xdut.icm) from=280n to=300n
-wrdata bias.txt v(xdut.xbias.vgq) cm32 cm8 v(xdut.icm) in2cm
+* vp against the level it settles to, which is vpd's; at core enable and its excursions after
+meas tran vpd_final avg v(xdut.xbias.vpd) from=280n to=300n
+meas tran vp_at_core find v(xdut.vp) at=135n
+meas tran vp_high max v(xdut.vp) from=135n to=300n
+meas tran vp_low min v(xdut.vp) from=135n to=300n
+meas tran vp_end find v(xdut.vp) at=300n
+let vp_core_mv = 1000*(vp_at_core - vpd_final)
+let vp_high_mv = 1000*(vp_high - vpd_final)
+let vp_low_mv = 1000*(vp_low - vpd_final)
+let vp_end_mv = 1000*(vp_end - vpd_final)
+print vp_core_mv vp_high_mv vp_low_mv vp_end_mv
+wrdata bias.txt v(xdut.xbias.vgq) cm32 cm8 v(xdut.icm) in2cm v(xdut.vp) v(xdut.xbias.vpd)
 .endc
 .end

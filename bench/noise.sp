@@ -1,4 +1,4 @@
-ODIRA output noise 20 MHz from the carrier at code 7, an estimate from .noise with the quad held in one state
+ODIRA output noise 20 MHz from the carrier at code 7, an estimate from .noise with the quad held in one state and its folding added
 .include bench/load.sp
 .param envd=1.0 cdrain=0.44p
 
@@ -120,17 +120,42 @@ let il_db = 10*log10((0.5*200) / (mag(v(net_out))^2/(2*50)))
 print il_db
 set il_db = "$&il_db"
 
-* the quad multiplies the drain current by a +-1 square wave whose fundamental is 4/pi, so baseband
-* noise at 20 MHz lands 20 MHz from the carrier with a power gain of (2/pi)^2. each odd harmonic k
-* also folds the bands around (k-1) and (k+1) times the carrier onto it with (2/(pi k))^2. for noise
-* white beyond 10 GHz that adds pi^2/8 from the bands below the harmonics and as much from those
-* above, pi^2/4 (3.9 dB) in all. folding is left out because the mirror and bias poles keep the
-* drain current noise near the even multiples of the carrier far below its 20 MHz value
+* the quad multiplies the drain current by a +-1 square wave, whose odd harmonic k moves noise from
+* k*f0 -+ 20 MHz to 20 MHz above the carrier with a power gain of (2/(pi k))^2. the estimate takes the
+* baseband with k = 1 and the bands 20 MHz either side of 2, 4 and 6 times f0, each with the harmonic
+* that moves it (m*f0 - 20 MHz with k = m+1, m*f0 + 20 MHz with k = m-1). for white noise these give
+* 2.32 times the baseband term, against pi^2/4 = 2.47 for every band, so the bands above 6*f0 would add
+* under 0.3 dB
 setplot new
 noise v(read) vep lin 1 20meg 20meg
 let n_baseband_dbm_hz = 10*log10(onoise_spectrum^2/200/1e-3) + 10*log10((2/pi)^2) - $il_db
 print n_baseband_dbm_hz
 set n_baseband = "$&n_baseband_dbm_hz"
+
+* bands near even multiples of f0 = 2.44 GHz
+let f0 = 2.44e9
+set f0 = "$&f0"
+set folded_mw_hz = 0
+foreach multiple 2 4 6
+  foreach side -1 1
+    setplot new
+    let f_band = $multiple*$f0 + $side*20e6
+    let harmonic = $multiple - $side
+    set f_band = "$&f_band"
+    set harmonic = "$&harmonic"
+    noise v(read) vep lin 1 $f_band $f_band
+    let n_band_dbm_hz = 10*log10(onoise_spectrum^2/200/1e-3) + 10*log10((2/(pi*$harmonic))^2) - $il_db
+    let folded_mw_hz = $folded_mw_hz + 10^(n_band_dbm_hz/10)
+    set folded_mw_hz = "$&folded_mw_hz"
+    if $side < 0
+      echo "n_{$multiple}f0_minus_dbm_hz = $&n_band_dbm_hz"
+    else
+      echo "n_{$multiple}f0_plus_dbm_hz = $&n_band_dbm_hz"
+    end
+  end
+end
+let n_folded_dbm_hz = 10*log10($folded_mw_hz)
+print n_folded_dbm_hz
 
 * noise made at rf goes straight through the held quad
 setplot new
@@ -138,7 +163,7 @@ noise v(read) vep lin 1 2.46g 2.46g
 let n_rf_dbm_hz = 10*log10(onoise_spectrum^2/200/1e-3) - $il_db
 print n_rf_dbm_hz
 
-let nout_dbm_hz = 10*log10(10^($n_baseband/10) + 10^(n_rf_dbm_hz/10))
+let nout_dbm_hz = 10*log10(10^($n_baseband/10) + $folded_mw_hz + 10^(n_rf_dbm_hz/10))
 print nout_dbm_hz
 .endc
 .end
