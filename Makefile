@@ -10,7 +10,7 @@ include mk/crossings.mk
 include mk/mismatch.mk
 include mk/stress.mk
 
-.PHONY: all test signoff network bias lobuf powerup model flow two-tone clean
+.PHONY: all test signoff network bias lobuf powerup model flow two-tone plots clean
 
 all: rtl
 
@@ -32,6 +32,10 @@ flow:
 # two tones through the whole macro at tt, outside CI; its IM3 is compared with the model's
 two-tone: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --out build/two_tone
+
+# the datasheet's plots, from the records of a whole sign-off run of signoff/odira.toml
+plots: layout
+	$(PYTHON) doc/plots.py --run build/signoff/odira
 
 clean:
 	rm -rf build

@@ -304,8 +304,14 @@ If vdd_lo falls to 0 while a shifter is on, y stays at vdd for tens of microseco
 Noise
 -----
 
-**The output noise estimate is -144 dBm/Hz at tt, against -150 dBm/Hz.**
-The ``noise`` bench (an estimate from .noise with the quad held in one state) gives -144.3, -144.0 and -146.4 dBm/Hz at tt, ss_cold and ff_hot. About 85% comes from the reference chain and vp, which the 12.5x V/I sources multiply up (the reference diode, the bench's reference mirror, the 2x mirror and the PMOS reference diode). A low-pass filter on vp of rppd and cap_cmim near 1.6 MHz gave -152.1 dBm/Hz at tt in a trial, but its 100 ns time constant must be bypassed during the wake-up, as vgq's fast path is. This row is a stretch row and stays open.
+**The output noise estimate was -144 dBm/Hz at tt, against -150 dBm/Hz.**
+The ``noise`` bench (an estimate from .noise with the quad held in one state) gave -143.5, -143.1 and -145.6 dBm/Hz at tt, ss_cold and ff_hot. About 85% came from the reference chain and vp, which the 12.5x V/I sources multiply up (the reference diode, the bench's reference mirror, the 2x mirror and the PMOS reference diode). vp now reaches the V/I sources through 49 k of rppd with 2 pF of cap_cmim to vdd, a pole between 0.98 and 1.41 MHz over the corners, 23 to 26 dB down at 20 MHz. The estimate now also counts the bands near 2, 4 and 6 times the carrier that the quad's odd harmonics fold onto the output (about -165 dBm/Hz in all), and gives -151.8, -152.3 and -151.9 dBm/Hz at tt, ss_cold and ff_hot in scratch runs of the bench (the clean-clone CI run below gives the signed-off figures). The model's own noise estimate leaves the folded bands out.
+
+**The filter's time constant needs a bypass and a fast replica during the wake-up.**
+Built with only a bypass, vp would have been 84 to 189 mV off at blk0, because the 50 uA reference slews vp and vpd for most of the 125 ns between bias_en and blk0, and the filter's 150 ns time constant then holds the error. A bypass of two 10u/0.4u switches and a replica at 4x the diode's current hold vp within 1 mV of its final level at blk0 (-0.63, -0.42 and -0.83 mV at tt, ss_cold and ff_hot, ``bias`` bench). The replica's switches sit in its PMOS drain and in its NMOS leg's gate, because a switch in either source moved vpd by 16 to 38 mV and kicked nref by 80 mV. The bypass switch and the replica switch beside vpd that open at blk0 each have a shorted dummy of half their size, driven by the late blk0_n, that takes back most of their channel charge, which the filter would otherwise hold for hundreds of ns. After blk0 vp moves by at most +4.4, +2.1 and +7.7 mV and is within 0.8 mV at 300 ns. Because the filter's tail is slower than the top record, the top bench's output power after ready at ss, 105 C, 3.0 V, wcs moved from 4.17 to 3.99 dBm in a scratch run while the ``pout`` bench's steady figure stayed at 4.03 dBm.
+
+**The level shifter's blk0_n falls about 1 ns before its blk0 rises.**
+A switch that turned on in that gap kicked vpd, now a small node, while the bypass was still closed, and the LO buffer's tail current then dipped the output by 2.4 dB after blk0 at tt (1.2 dB with the icm fast path alone, before the filter). A local inverter makes a late blk0_n from blk0 for everything that turns on at blk0, including the pull-up of the icm fast path.
 
 Model
 -----

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan against the specification added two cases (S1 and S2). The first whole circuit was then reviewed from its netlists, benches and a clean sign-off run (V1 to V6), and the changes made for that review were reviewed as a changed plan before they were built (W1 to W7, and W8 to W11 for a second change). Each finding is listed with the case that fails, its severity, the fix that the design carries and the test or run that covers it. Where the cover is not built yet, the table says so.
+The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan against the specification added two cases (S1 and S2). The first whole circuit was then reviewed from its netlists, benches and a clean sign-off run (V1 to V6), and the changes made for that review were reviewed as a changed plan before they were built (W1 to W7, and W8 to W11 for a second change). A filter on the V/I sources' gate bias, added to lower the output noise, was reviewed as a changed plan before it was built (X1 and X2). Each finding is listed with the case that fails, its severity, the fix that the design carries and the test or run that covers it. Where the cover is not built yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,13 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - Minor
      - The merge sums the junction areas and perimeters of every finger, swapped by orientation, joins only fingers of equal width and length, and fails on a missing value or a zero sum outside shorted dummies. Note that the merged and unmerged netlists differ by 0.46 dB at tt, because the kit's PSP model gives multi-finger devices about twice the drain capacitance of separate fingers; the merged one matches the schematic's description.
      - tests/test_merge.py, and the sign-off's comparison of the merged netlist with the schematic.
+   * - X1
+     - With only a bypass of two 2u/0.4u switches (7 to 12 k), vp is slewed by the 50 uA reference for 95 of the 125 ns between bias_en and blk0, and the filter's 150 ns time constant then holds the error: 84 mV at tt and 132 mV at ss_cold at blk0, output 1.8 dB low at ready at ss_cold, wake-up 312 ns, ready 66 ns before the output settles (worked on a reconstruction of the bias chain and V/I).
+     - Serious
+     - A bypass of two 10u/0.4u switches and a replica at 4x the diode's current, on from bias_en until blk0, switched in the PMOS drain and the NMOS leg's gate so that no switch drop moves vpd; shorted half-size dummies on the late blk0_n take back the charge of the switches that open at blk0. vp is within 1 mV of final at blk0 at every corner.
+     - ``bias`` (vp_core_mv, vp_high_mv, vp_low_mv), ``top`` at every corner (rows wakeup and ready_after_settle), and top at the ss, 105 C, 3.0 V, wcs and ss, -40 C, bcs crossings in scratch runs (wake 202.1 and 201.2 ns, ready margin 47.2 and 48.0 ns).
+   * - X2
+     - The estimate scaled the baseband noise by (2/pi)^2 and left out the bands that the quad's odd harmonics fold from near even multiples of the carrier; white sources at the quad's sources fold at up to pi^2/4 (3.9 dB), which the 2 dB margin after the filter might not cover.
+     - Minor
+     - The noise bench adds the bands 20 MHz either side of 2, 4 and 6 times the carrier with the weight of the harmonic that moves each; they add about -165 dBm/Hz.
+     - ``noise`` at every corner (stretch row noise).

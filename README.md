@@ -22,10 +22,12 @@ ODIRA is a polar-transmitter power mixer for IHP SG13G2. It is a double-balanced
 | netlist/odira_core.sp | odira_core | arrays A and B (input diode of 4 units, blocks of 1, 1, 2, 4, 8, 16 and 32 units of 156 uA) with block switches, and the quad in segments of 32, 16, 8 and 8 units |
 | layout/odira_core.py | odira_core | the drawn core: common-centroid arrays with dummies, cross-coupled quad segments, LO gate branches and rf nets of equal length and via count (checked), drains on TopMetal1 |
 | netlist/odira_lobuf.sp | odira_lobuf | LV NMOS pairs on vdd_lo: a 6.3 mA first stage, then one pair for each quad segment (12.9 mA in all, at tt), AC-coupled through 5 pF of cap_cmim a side; input clamp released by lo_en |
-| netlist/odira_bias.sp | odira_bias | switched iref diode, PMOS reference for the V/I and the LO buffer, vgq from a steady rppd divider, gate clamps, and fast paths for vgq and the LO buffer's common mode that hold from bias_en until the core's first block is enabled |
+| netlist/odira_bias.sp | odira_bias | switched iref diode, PMOS reference for the V/I and the LO buffer, a 1.2 MHz rppd and cap_cmim filter on the V/I sources' gate bias, vgq from a steady rppd divider, gate clamps, and fast paths for vgq, the LO buffer's common mode and the filtered bias that hold from bias_en until the core's first block is enabled |
 | netlist/odira_lshift.sp | odira_lshift | vdd_lo to vdd level shifter that powers up off |
 | netlist/odira.sp | odira | the macro with nine level shifters and estimated wire loads (cw_*) on the nets between blocks that the drawn core does not carry |
 | rtl/odira_seq.sv | odira_seq | 2-flop synchroniser on en, bias_en, lo_en and core_en with fixed waits, then ready; gain decoded to the blocks |
+| flow/run.sh | odira_seq | the sequencer through the kit's stock OpenROAD flow at 40 MHz, timed at the slow and fast corners with 5% derates |
+| odira/model.py | | the Python model, P = L(f) ((4/pi) eta(c) N(c) G(r))^2 R / 2, with IM3 for a polar two-tone envelope, the coarse steps and a noise estimate, from block runs at each corner (bench/model/) |
 
 ## Results
 
@@ -61,16 +63,16 @@ The chokes are tuned to the drawn core's drain capacitance, so the schematic, wh
 
 ## Use
 
-The project needs the tools on the build machine: ngspice 45 with its Icarus shim (d_cosim with ivlng), Icarus Verilog 13, KLayout with the kit's SG13_dev PCells, Magic and netgen (for the drawn core's LVS and extraction), GNU make, Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off.
+The project needs the tools on the build machine: ngspice 45 with its Icarus shim (d_cosim with ivlng), Icarus Verilog 13, KLayout with the kit's SG13_dev PCells, Magic and netgen (for the drawn core's LVS and extraction), Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (for the sequencer's layout), GNU make, Python 3 with numpy, scipy and pytest (matplotlib for the datasheet's plots), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off.
 
 Main job (builds the sequencer image for d_cosim, draws the core and merges its extracted fingers, then signs off signoff/odira.toml and signoff/odira_core.toml):
 
     make signoff
 
-Tests (measurement code, the extraction merge and the sequencer's self-checking testbench):
+Tests (measurement code, the model, the extraction merge and the sequencer's self-checking testbench):
 
     make test
 
 The chip must take en low and wait for the sequencer to drop bias_en before it removes vdd_lo, because a level shifter that is on keeps its state without vdd_lo. gain must change synchronously with clk, because the sequencer registers it without a synchroniser. At gain code 0 the bias's fast paths stay on while the bias is, which adds about 7.5 mW.
 
-Block benches and sweeps outside the rows are make targets, whose results are recorded in doc/design_notes.rst: `make network`, `make bias`, `make lobuf`, `make powerup`, `make lshift`, `make stress` (device voltages at vdd 3.6 V), `make crossings` (every block at the crossings of the supply and temperature ranges), `make mismatch` (steps and pout over 30 fixed-seed samples at tt) and `make layout-picture` (doc/odira_core_layout.png).
+Block benches and sweeps outside the rows are make targets, whose results are recorded in doc/design_notes.rst: `make network`, `make bias`, `make lobuf`, `make powerup`, `make lshift`, `make stress` (device voltages at vdd 3.6 V), `make crossings` (every block at the crossings of the supply and temperature ranges), `make mismatch` (steps and pout over 30 fixed-seed samples at tt), `make model` (the model bench at each corner), `make flow` (the sequencer's layout), `make two-tone` (the whole macro under the model's two-tone envelope at tt) and `make plots` (the datasheet's plots, from the records of `make signoff`). The reference manual is doc/datasheet.rst.
