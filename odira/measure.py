@@ -28,19 +28,14 @@ def place(name):
     return Path(os.environ.get("SIGNOFF_DIR", ".")) / name
 
 
-def read(path, names):
-    """Time and the named columns of a file from ngspice wrdata with wr_singlescale and wr_vecnames."""
+def table(path):
+    """Column names and numbers of a file from ngspice wrdata with wr_singlescale and wr_vecnames."""
     try:
         lines = Path(path).read_text().split("\n")
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
     header = lines[0].lower().split()
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: the first line must name the columns, time first")
     rows = [(index, line.split()) for index, line in enumerate(lines[1:], 2) if line.strip()]
-    if len(rows) < LEAST_ROWS:
-        raise MeasureError(f"{path}: {len(rows)} time points, fewer than {LEAST_ROWS}")
-
     data = np.empty((len(rows), len(header)))
     for row, (line_number, words) in enumerate(rows):
         if len(words) != len(header):
@@ -51,14 +46,27 @@ def read(path, names):
             raise MeasureError(f"{path}:{line_number}: not a number") from None
     if not np.isfinite(data).all():
         raise MeasureError(f"{path}: holds nan or inf")
+    return header, data
+
+
+def columns_of(path, header, data, names):
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} among {' '.join(header)}")
+    return {name: data[:, header.index(name.lower())] for name in names}
+
+
+def read(path, names):
+    """Time and the named columns of a file from ngspice wrdata with wr_singlescale and wr_vecnames."""
+    header, data = table(path)
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: the first line must name the columns, time first")
+    if len(data) < LEAST_ROWS:
+        raise MeasureError(f"{path}: {len(data)} time points, fewer than {LEAST_ROWS}")
     time = data[:, 0]
     if (np.diff(time) <= 0).any():
         raise MeasureError(f"{path}: time does not increase")
-
-    missing = [name for name in names if name.lower() not in header]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)} among {' '.join(header[1:])}")
-    return time, {name: data[:, header.index(name.lower())] for name in names}
+    return time, columns_of(path, header, data, names)
 
 
 def resample(time, values, frequency, start, periods, harmonic=1):

@@ -91,33 +91,15 @@ def folded_noise_mw_hz(baseband, carrier, efficiency, loss_db, load=LOAD):
 def read_columns(path, names, rows=None):
     """Columns of an ngspice wrdata file with wr_singlescale and wr_vecnames, the scale first."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ModelError(f"{path}: {error.strerror}") from None
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise ModelError(f"{path}: empty")
-    header = [name.lower() for name in lines[0]]
-    missing = [name for name in names if name.lower() not in header]
-    if missing:
-        raise ModelError(f"{path}: no column {', '.join(missing)} among {' '.join(header)}")
-    body = lines[1:]
-    if rows is not None and len(body) != rows:
-        raise ModelError(f"{path}: {len(body)} rows, {rows} expected")
-    if not body:
+        header, data = measure.table(path)
+        found = measure.columns_of(path, header, data, names)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+    if rows is not None and len(data) != rows:
+        raise ModelError(f"{path}: {len(data)} rows, {rows} expected")
+    if not len(data):
         raise ModelError(f"{path}: no rows")
-
-    data = np.empty((len(body), len(header)))
-    for row, words in enumerate(body):
-        if len(words) != len(header):
-            raise ModelError(f"{path}:{row + 2}: {len(words)} values under {len(header)} names")
-        try:
-            data[row] = [float(word) for word in words]
-        except ValueError:
-            raise ModelError(f"{path}:{row + 2}: not a number") from None
-    if not np.isfinite(data).all():
-        raise ModelError(f"{path}: holds nan or inf")
-    return {name: data[:, header.index(name.lower())] for name in names}
+    return found
 
 
 def gain_curve(path):
