@@ -4,7 +4,9 @@ ODIRA model comparison: the macro's output power at code 7, 2.44 GHz, full-scale
 .param flo=2.44g envd=1.0 code=7 bias_on=1 lo_on=1 lo_start=0
 .include bench/fixture.sp
 .include bench/held.sp
-.option method=gear reltol=1e-4 klu
+* the whole macro's operating point can fail at ss_cold when the V/I's currents move (a V/I source
+* drawn a fifth short did), and a 1 T shunt on every node lets it converge; the shunts draw picoamperes
+.option method=gear reltol=1e-4 klu rshunt=1e12
 
 .control
 set wr_singlescale
