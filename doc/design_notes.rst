@@ -305,7 +305,7 @@ Noise
 -----
 
 **The output noise estimate was -144 dBm/Hz at tt, against -150 dBm/Hz.**
-The ``noise`` bench (an estimate from .noise with the quad held in one state) gave -143.5, -143.1 and -145.6 dBm/Hz at tt, ss_cold and ff_hot. About 85% came from the reference chain and vp, which the 12.5x V/I sources multiply up (the reference diode, the bench's reference mirror, the 2x mirror and the PMOS reference diode). vp now reaches the V/I sources through 49 k of rppd with 2 pF of cap_cmim to vdd, a pole between 0.98 and 1.41 MHz over the corners, 23 to 26 dB down at 20 MHz. The estimate now also counts the bands near 2, 4 and 6 times the carrier that the quad's odd harmonics fold onto the output (about -165 dBm/Hz in all), and gives -151.8, -152.3 and -151.9 dBm/Hz at tt, ss_cold and ff_hot in scratch runs of the bench (the clean-clone CI run below gives the signed-off figures). The model's own noise estimate leaves the folded bands out.
+The ``noise`` bench (an estimate from .noise with the quad held in one state) gave -143.5, -143.1 and -145.6 dBm/Hz at tt, ss_cold and ff_hot. About 85% came from the reference chain and vp, which the 12.5x V/I sources multiply up (the reference diode, the bench's reference mirror, the 2x mirror and the PMOS reference diode). vp now reaches the V/I sources through 49 k of rppd with 2 pF of cap_cmim to vdd, a pole between 0.98 and 1.41 MHz over the corners, 23 to 26 dB down at 20 MHz. The estimate now also counts the bands near 2, 4 and 6 times the carrier that the quad's odd harmonics fold onto the output (about -165 dBm/Hz in all), and gives -151.8, -152.3 and -151.9 dBm/Hz at tt, ss_cold and ff_hot in the eighth sign-off run below. The model's own noise estimate leaves the folded bands out.
 
 **The filter's time constant needs a bypass and a fast replica during the wake-up.**
 Built with only a bypass, vp would have been 84 to 189 mV off at blk0, because the 50 uA reference slews vp and vpd for most of the 125 ns between bias_en and blk0, and the filter's 150 ns time constant then holds the error. A bypass of two 10u/0.4u switches and a replica at 4x the diode's current hold vp within 1 mV of its final level at blk0 (-0.63, -0.42 and -0.83 mV at tt, ss_cold and ff_hot, ``bias`` bench). The replica's switches sit in its PMOS drain and in its NMOS leg's gate, because a switch in either source moved vpd by 16 to 38 mV and kicked nref by 80 mV. The bypass switch and the replica switch beside vpd that open at blk0 each have a shorted dummy of half their size, driven by the late blk0_n, that takes back most of their channel charge, which the filter would otherwise hold for hundreds of ns. After blk0 vp moves by at most +4.4, +2.1 and +7.7 mV and is within 0.8 mV at 300 ns. Because the filter's tail is slower than the top record, the top bench's output power after ready at ss, 105 C, 3.0 V, wcs moved from 4.17 to 3.99 dBm in a scratch run while the ``pout`` bench's steady figure stayed at 4.03 dBm.
@@ -320,7 +320,7 @@ Model
 The ``model`` bench characterises the V/I converter into the arrays (a DC sweep), the arrays at every gain code (operating points with the quad held in one state), the LO buffer driving the core at every code (a 30 ns transient each, eta taken as the drain current fundamental in phase with the output over the last two windows of 20 periods, which must agree within 0.05 dB) and the output network, and then runs the macro's own output-power transient at code 7 and 2.44 GHz. In scratch runs of the bench on the netlists of the first model commit (extracted core), the model's maximum output power was 7.663, 7.965 and 6.137 dBm at tt, ss_cold and ff_hot against 7.663, 7.957 and 6.143 dBm from the transistors, so agree_db was 0.000, 0.008 and -0.006 dB. The agreement is this close because eta is measured with the real LO buffer, the real core and the real load; what the model leaves out is the level shifters and the sequencer, which do not bear on the tone once the enables are settled. The model's coarse steps (5.55/5.81/5.91 dB at tt) match the ``steps`` bench within 0.01 dB. eta is above 1 at codes 1 to 3 (1.20 at code 1), because the quad's gate-to-drain coupling and the drain capacitance add a fundamental that is independent of the tiny array current; it does not touch the rows. Across the band the model moves with the network alone (it takes eta at 2.44 GHz), so it rises by 0.06 dB from 2.40 to 2.48 GHz where the transistors fall by 0.07 dB.
 
 **The transistors' two-tone IM3 is worse than the model's at 20 MHz tone spacing.**
-The model gives -45.6, -47.2 and -43.1 dBc at tt, ss_cold and ff_hot for the polar two-tone envelope at half of full scale. The whole macro was run once at tt with the same envelope (``make two-tone``, bench ``two_tone``: the envelope A abs(cos(pi df t)) and the LO inverted wherever cos(pi df t) is negative, two envelope periods after 30 ns of settling, on the extracted core and the netlists of the first model commit). With df = 20 MHz it gave -33.3 dBc at the lower product and -42.4 dBc at the upper one. A scratch run of the same deck with df = 5 MHz and one envelope period of 400 ns gave -40.9 and -44.6 dBc. The products fall as the spacing narrows and are unequal on the two sides, which a static transfer cannot give, so the difference is the memory of the envelope path (the 200 ohm source into the V/I pair and the arrays' gate capacitance) against the LO's phase flips, which the model leaves out by design. It still meets -30 dBc at 20 MHz, four times the spacing at which it came within 5 dB of the model. The 20 MHz transistor run took 234 s and the 5 MHz one 412 s of CPU time. The model's two-tone evaluation takes 1.4 ms and its whole evaluation from the characterisation files 0.15 s, so it is over 10^5 times faster than the transistor run once the blocks are characterised; the whole ``model`` bench, characterisation and the macro's comparison transient included, takes about 2.5 minutes a corner.
+The model gives -45.6, -47.2 and -43.1 dBc at tt, ss_cold and ff_hot for the polar two-tone envelope at half of full scale. The whole macro was run once at tt with the same envelope (``make two-tone``, bench ``two_tone``: the envelope A abs(cos(pi df t)) and the LO inverted wherever cos(pi df t) is negative, two envelope periods after 30 ns of settling, on the extracted core and the netlists of the first model commit). With df = 20 MHz it gave -33.3 dBc at the lower product and -42.4 dBc at the upper one. Repeated with the V/I sources' bias filter in place, ``make two-tone`` gave -33.3 and -42.3 dBc. A scratch run of the same deck with df = 5 MHz and one envelope period of 400 ns gave -40.9 and -44.6 dBc. The products fall as the spacing narrows and are unequal on the two sides, which a static transfer cannot give, so the difference is the memory of the envelope path (the 200 ohm source into the V/I pair and the arrays' gate capacitance) against the LO's phase flips, which the model leaves out by design. It still meets -30 dBc at 20 MHz, four times the spacing at which it came within 5 dB of the model. The 20 MHz transistor run took 234 s and the 5 MHz one 412 s of CPU time. The model's two-tone evaluation takes 1.4 ms and its whole evaluation from the characterisation files 0.15 s, so it is over 10^5 times faster than the transistor run once the blocks are characterised; the whole ``model`` bench, characterisation and the macro's comparison transient included, takes about 2.5 minutes a corner.
 
 **Halving the V/I's degeneration does not break the IM3 row.**
 A degeneration resistor drawn at half its value moves the model's IM3 at tt from -45.6 to -38.1 dBc (transfer sweep alone), still inside -30 dBc, and the transistors move with the model, so it cannot serve as the planted fault of the model. A V/I source drawn with 8 fingers instead of 10 leaves a current difference at zero envelope that the LO's phase flips turn into a square wave, and gives -24.6 dBc at tt. That is the planted fault aimed at the model.
@@ -382,5 +382,13 @@ The CPU time of every whole ``signoff run signoff/odira.toml`` is recorded here.
      - 76 min (4514 s user, 17 s system), and 4.6 min for signoff/odira_core.toml
      - 13 min, and 1 min for signoff/odira_core.toml; 14.7 min for the whole .ci/run (80 CPU minutes)
      - OPEN and PASS as the fourth, with every figure the same
+   * - seventh, ``.ci/run`` on a clean clone with the model, the sequencer's flow and the V/I bias filter
+     - 96 min (5741 s user, 35 s system), and 4.3 min for signoff/odira_core.toml
+     - 17 min, and 1 min for signoff/odira_core.toml
+     - FAIL on faults: the V/I source drawn short was caught by im3 at tt (-24.6 dBc) and ff_hot (-25.4 dBc), but at ss_cold the faulted macro's comparison transient had no operating point, so that run gave no value; every row passed
+   * - eighth, ``.ci/run`` on a clean clone after the comparison transient's nodes were shunted
+     - 100 min (5981 s user, 37 s system), and 3.7 min for signoff/odira_core.toml
+     - 18 min, and 1 min for signoff/odira_core.toml; 20.3 min for the whole .ci/run (104 CPU minutes)
+     - SIGNOFF PASS on both configurations, every fault caught, signoff/pending empty; every figure the same as the seventh except model_agree, which moved by under 0.00001 dB
 
 Total power at tt (pdc, ``pout``) was 98.4 mW before the LO buffer's change, 98.0 mW after it (schematic with estimated wire loads), and 97.0 mW in the fourth run above, where the output pairs' tails are drawn with 2.5 um fingers like the small segments' and draw 0.85 mA less from vdd_lo.

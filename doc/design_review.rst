@@ -95,7 +95,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
    * - V5
      - No bench showed the largest voltages across the HV devices.
      - Serious
-     - The ``stress`` bench prints the largest |Vds|, |Vgs| and |Vgd| at code 7 over whole LO periods at vdd 3.6 V. Every figure is under the kit's ratings, which the design notes give with their source. The rating of VGS is stated for gate lengths of 0.6 um or more, and the quad and block switches are 0.45 um, which the notes say plainly.
+     - The ``stress`` bench prints the largest magnitudes of Vds, Vgs and Vgd at code 7 over whole LO periods at vdd 3.6 V. Every figure is under the kit's ratings, which the design notes give with their source. The rating of VGS is stated for gate lengths of 0.6 um or more, and the quad and block switches are 0.45 um, which the notes say plainly.
      - ``make stress`` (ss_cold and ff_hot at vdd 3.6 V), recorded in the design notes.
    * - V6
      - Total power at tt was 98.4 mW against 100 mW.

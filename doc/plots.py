@@ -92,7 +92,7 @@ def wake_up(run, target, corner="tt"):
     for offset, name in enumerate(names[1:]):
         level = found[name] / found[name].max()
         lower.plot((time - edge) * 1e9, 0.8 * level + 1.2 * offset, color="black", linewidth=0.8)
-        lower.text(-12, 1.2 * offset + 0.2, name[2:-1], fontsize=7, ha="right")
+        lower.text(-12, 1.2 * offset + 0.2, name[2:-1].removesuffix("_l"), fontsize=7, ha="right")
     lower.set_yticks([])
     lower.set_xlim(-20, (time[-1] - edge) * 1e9)
     lower.set_xlabel("time from en (ns)")

@@ -33,33 +33,38 @@ ODIRA is a polar-transmitter power mixer for IHP SG13G2. It is a double-balanced
 
 odira_core is drawn (layout/odira_core.py, doc/odira_core_layout.png) and signed off on its own by signoff/odira_core.toml: DRC with no error, LVS matched, capacitance extraction, and its drain current fundamental at code 7 of 20.8, 21.8 and 19.2 mA at tt, ss_cold and ff_hot against at least 10 mA (SIGNOFF PASS). Every row of signoff/odira.toml whose bench holds the core simulates its extracted netlist (capacitance only, fingers merged into devices), with the other blocks as schematics and estimated wire loads between them.
 
-The figures below are from the whole `.ci/run` on a clean clone recorded in doc/design_notes.rst (SIGNOFF OPEN on signoff/odira.toml, where every open item is in signoff/pending, and SIGNOFF PASS on signoff/odira_core.toml). The LO feedthrough is the worst of ten fixed-seed mismatch samples at tt, and the power-down current is taken at 105 C at each corner's process and supplies.
+The figures below are from the eighth sign-off run recorded in doc/design_notes.rst, the whole `.ci/run` on a clean clone with an empty HOME: SIGNOFF PASS on signoff/odira.toml and on signoff/odira_core.toml, with signoff/pending empty. `signoff run signoff/odira.toml --release`, run on the same clean clone after it, ends in SIGNOFF PASS (21 of 21 rows and 3 of 3 planted faults passed), and signoff/odira_core.toml's own run catches the layout fault. The LO feedthrough is the worst of ten fixed-seed mismatch samples at tt, and the power-down current is taken at 105 C at each corner's process and supplies. IM3 and the agreement come from the Python model (bench model), the sequencer's figures from its routed layout, and every other figure from transistors with the drawn core extracted.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | pout_max (dBm, lowest of three frequencies) | at least 3 | 7.62 | 7.92 | 6.08 | pout |
 | pout_hot_low (dBm, 105 C, vdd 3.0 V, vdd_lo 1.08 V) | at least 3 | 4.60 | 4.03 | 4.99 | pout |
-| function_tt, function (dBm after ready) | at least 3 | 7.64 | 7.96 | 6.08 | top |
-| wakeup (ns) | at most 300 | 204.1 | 201.2 | 205.7 | top |
-| ready_after_settle (ns) | at least 0 | 45.1 | 48.0 | 43.4 | top |
+| function_tt, function (dBm after ready) | at least 3 | 7.67 | 7.95 | 6.19 | top |
+| wakeup (ns) | at most 300 | 200.8 | 201.2 | 206.1 | top |
+| ready_after_settle (ns) | at least 0 | 48.4 | 48.0 | 43.0 | top |
 | coarse_step_1 (dB) | 5 to 7 | 5.55 | 5.55 | 5.53 | steps |
 | coarse_step_2 (dB) | 5 to 7 | 5.81 | 5.77 | 5.85 | steps |
 | coarse_step_3 (dB) | 5 to 7 | 5.91 | 5.89 | 5.91 | steps |
 | lo_feedthrough (dBc) | at most -30 | -38.8 | | | loft |
-| pdown (uA at 105 C) | at most 10 | 0.47 | 0.031 | 1.95 | pdown |
+| im3 (dBc, model) | at most -30 | -45.6 | -47.2 | -43.1 | model |
+| model_agree (dB, model less transistors) | -0.5 to 0.5 | 0.000 | 0.008 | -0.006 | model |
+| pdown (uA at 105 C) | at most 10 | 0.46 | 0.031 | 1.95 | pdown |
 | pdc (mW, tt only) | at most 100 | 97.0 | | | pout |
+| seq_bench, seq_reset (failures, unknown outputs) | 0 | 0, 0 | | | seq |
+| seq_route (violations) | 0 | 0 | | | flow |
+| seq_setup, seq_hold (ns, slow and fast corners, 5% derate) | at least 0 | 7.01, 0.18 | | | flow |
 | flatness (dB, stretch) | at most 0.5 | 0.07 | 0.06 | 0.11 | pout |
-| noise (dBm/Hz, stretch, estimate from .noise) | at most -150 | -143.6 | -143.2 | -145.7 | noise |
+| noise (dBm/Hz, stretch, estimate from .noise) | at most -150 | -151.8 | -152.3 | -151.9 | noise |
 | lshift_cross_rise, fall (ns, vdd 3.6 V, vdd_lo 1.08 V) | at most 5 | 1.63, 0.76 | 1.68, 0.84 | 1.70, 0.73 | lshift |
 
-Output power at code 7 on the schematic and on the extracted core, side by side (dBm, lowest of three frequencies). The schematic figures come from `signoff sim signoff/odira.toml pout --schematic --corner tt,ss_cold,ff_hot`, which carries no wiring on the core's nets, and the extracted ones from the CI run above.
+Output power at code 7 on the schematic and on the extracted core, side by side (dBm, lowest of three frequencies). The schematic figures come from `signoff sim signoff/odira.toml pout --schematic --corner tt,ss_cold,ff_hot`, run before the V/I sources' bias filter was added (which leaves the steady output unchanged), and carry no wiring on the core's nets. The extracted ones come from the CI run above.
 
 | case | schematic tt | extracted tt | schematic ss_cold | extracted ss_cold | schematic ff_hot | extracted ff_hot |
 |---|---|---|---|---|---|---|
 | pout_max | 7.60 | 7.62 | 7.86 | 7.92 | 6.13 | 6.08 |
 | pout_hot_low | 4.69 | 4.60 | 4.14 | 4.03 | 5.06 | 4.99 |
 
-The chokes are tuned to the drawn core's drain capacitance, so the schematic, which lacks the core's 124 fF of output wiring, is slightly detuned. The sequencer's Icarus testbench reports no failure and no unknown output after reset, and both planted faults (a dropped via in the layout script, caught by LVS, and the LO buffer's segment 32 couplers at a tenth, caught by coarse_step_1 at every corner) are caught. The Python model and the sequencer's OpenROAD flow are not built, so im3, model_agree and the flow rows have no figure. Rows that are not met, and parts that are not built, are listed in signoff/pending, which CI prints.
+The chokes are tuned to the drawn core's drain capacitance, so the schematic, which lacks the core's 124 fF of output wiring, is slightly detuned. The four planted faults are caught: a dropped via in the layout script (LVS of signoff/odira_core.toml), the LO buffer's segment 32 couplers at a tenth (coarse_step_1 at every corner), a V/I source drawn a fifth short (the model's IM3, -24.6 dBc at tt), and lo_en falling with core_en at shutdown (the sequencer's testbench). The model's IM3 has no memory. The whole macro under the same two-tone envelope at tt gives -33.3 dBc at the worse product with tones 20 MHz apart and -40.9 dBc at 5 MHz, as the design notes record. The reference manual with the electrical characteristics is doc/datasheet.rst.
 
 ## Use
 
