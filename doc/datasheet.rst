@@ -452,4 +452,4 @@ Every figure comes from the eighth sign-off run in the design notes except the w
 
    The model's output lines for a polar two-tone envelope with its peak 6 dB below full scale at tt, drawn for tones 20 MHz apart (the model has no memory, so the spacing only labels the axis), from the eighth sign-off run in the design notes.
 
-The plots are made by doc/plots.py from the run's records (``make plots``).
+The plots are made by doc/plots.py from a sign-off run's records (``make plots``). Those shown were drawn from the records of ``signoff run signoff/odira.toml --release`` on the eighth run's clean clone, whose row figures equal the eighth run's.
