@@ -2,6 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/odira.toml
 CORNERS := tt ss_cold ff_hot
+PACKAGES := numpy scipy pytest matplotlib
 
 include mk/logic.mk
 include mk/lshift.mk
@@ -10,16 +11,28 @@ include mk/crossings.mk
 include mk/mismatch.mk
 include mk/stress.mk
 
-.PHONY: all test signoff network bias lobuf powerup model flow two-tone plots clean
+.PHONY: all packages test signoff network bias lobuf powerup model flow two-tone plots clean
 
 all: rtl
 
-test: rtl
+# python packages the project imports
+packages:
+	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install --quiet $(PACKAGES)
+
+test: packages rtl
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	bash tb/run_seq.sh
 
-signoff: rtl extracted
-	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) $(SIGNOFF) run $$config || exit 1 ;; esac; done
+# every configuration is run even after one fails, with its cpu and wall time
+signoff: packages rtl extracted
+	status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  start=$$(date +%s); \
+	  /usr/bin/time -f "cpu time of signoff run $$config: %U s user, %S s system" $(SIGNOFF) run $$config || status=$$?; \
+	  echo "wall minutes of signoff run $$config: $$(( ($$(date +%s) - start) / 60 ))"; \
+	done; \
+	exit $$status
 
 # block benches and the model, one at a time; results go to build/signoff/odira.sim.BENCH
 network bias lobuf powerup model: rtl extracted

@@ -70,7 +70,9 @@ The chokes are tuned to the drawn core's drain capacitance, so the schematic, wh
 
 The project needs the tools on the build machine: ngspice 45 with its Icarus shim (d_cosim with ivlng), Icarus Verilog 13, KLayout with the kit's SG13_dev PCells, Magic and netgen (for the drawn core's LVS and extraction), Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (for the sequencer's layout), GNU make, Python 3 with numpy, scipy and pytest (matplotlib for the datasheet's plots), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run that ends in SIGNOFF PASS is signed off.
 
-Main job (builds the sequencer image for d_cosim, draws the core and merges its extracted fingers, then signs off signoff/odira.toml and signoff/odira_core.toml):
+Both commands first install the Python packages that the project imports (numpy, scipy, pytest and matplotlib) with pip.
+
+Main job (builds the sequencer image for d_cosim, draws the core and merges its extracted fingers, then signs off signoff/odira.toml and signoff/odira_core.toml and prints the CPU and wall time of each run):
 
     make signoff
 
