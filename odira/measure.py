@@ -9,6 +9,7 @@ import numpy as np
 POINTS = 64
 LEAST_ROWS = 16
 SETTLED_DB = 0.05
+LOFT_CHANGE_DBC = -70
 SUPPLIES = [["v(vdd)", "i(vvdd)"], ["v(vdd_lo)", "i(vvdd_lo)"]]
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -106,13 +107,19 @@ def tone_dbm(time, values, frequency, resistance, start, periods, harmonic=1):
     return dbm(milliwatts(phasors(time, values, frequency, start, periods, harmonic).mean(), resistance))
 
 
-def settled_dbm(time, values, frequency, resistance, start, periods, harmonic=1, tolerance_db=SETTLED_DB):
-    """Tone power in dBm over the later of two adjacent windows of periods each, which must agree within tolerance_db."""
+def settled_dbm(time, values, frequency, resistance, start, periods, harmonic=1, tolerance_db=SETTLED_DB, change_dbm=None):
+    """Tone power in dBm over the later of two adjacent windows of periods each, which must agree within tolerance_db
+    or, given change_dbm, differ in amplitude by no more than a tone of change_dbm."""
     first = tone_dbm(time, values, frequency, resistance, start, periods, harmonic)
     second = tone_dbm(time, values, frequency, resistance, start + periods / frequency, periods, harmonic)
     if abs(second - first) > tolerance_db:
-        raise MeasureError(f"the tone is still moving: {first:.3f} dBm from {start * 1e9:.1f} ns, then {second:.3f} dBm "
-                           f"{periods} periods later, more than {tolerance_db:g} dB apart")
+        message = (f"the tone is still moving: {first:.3f} dBm from {start * 1e9:.1f} ns, then {second:.3f} dBm "
+                   f"{periods} periods later, more than {tolerance_db:g} dB apart")
+        if change_dbm is None:
+            raise MeasureError(message)
+        change = 20 * np.log10(abs(10 ** (second / 20) - 10 ** (first / 20)))
+        if change > change_dbm:
+            raise MeasureError(f"{message}, and the change between them is a tone of {change:.1f} dBm, above {change_dbm:.1f} dBm")
     return second
 
 
@@ -211,9 +218,10 @@ def power_of(options, name, harmonic=1):
     return tone_dbm(time, output(options, found), options.frequency, options.load, options.start, options.periods, harmonic)
 
 
-def settled_power_of(options, name):
+def settled_power_of(options, name, change_dbm=None):
     time, found = read(place(name), columns(options))
-    return settled_dbm(time, output(options, found), options.frequency, options.load, options.start, options.periods)
+    return settled_dbm(time, output(options, found), options.frequency, options.load, options.start, options.periods,
+                       change_dbm=change_dbm)
 
 
 def expect(options, count):
@@ -241,7 +249,11 @@ def run_steps(options):
 
 def run_loft(options):
     expect(options, 2)
-    zero, full = (settled_power_of(options, name) for name in options.files)
+    zero_name, full_name = options.files
+    full = settled_power_of(options, full_name)
+
+    # the zero-envelope tone lies tens of dB under the carrier, so its drift is judged against the carrier
+    zero = settled_power_of(options, zero_name, change_dbm=full + LOFT_CHANGE_DBC)
     return {"loft_dbc": zero - full}
 
 

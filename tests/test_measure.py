@@ -153,6 +153,47 @@ def test_loft_is_zero_minus_full(folder, capsys, zero, full, expected):
     assert figures(capsys, ["loft"])["loft_dbc"] == pytest.approx(expected, abs=0.02)
 
 
+def stepped(first, second):
+    return lambda time: np.where(time < 20e-9 + 20 * T, first, second) * np.sin(2 * np.pi * F * time + 0.7)
+
+
+@pytest.mark.parametrize("drift_db", [0.1, -0.1])
+def test_loft_zero_tone_far_under_the_carrier_may_drift(folder, capsys, drift_db):
+    zero = 10 ** (-55 / 20)
+    record(folder / "loft_zero.txt", v_out=stepped(zero, zero * 10 ** (drift_db / 20)))
+    record(folder / "loft_full.txt", v_out=sine(1.0))
+    assert figures(capsys, ["loft"])["loft_dbc"] == pytest.approx(-55 + drift_db, abs=0.01)
+
+
+# a zero tone 55 dB under the carrier whose amplitude moves by a tone of change_dbc, up or down
+@pytest.mark.parametrize("change_dbc, sign", [(-73, 1), (-73, -1), (-67, 1), (-67, -1)])
+def test_loft_zero_tone_change_against_the_carrier(folder, capsys, change_dbc, sign):
+    zero = 10 ** (-55 / 20)
+    later = zero + sign * 10 ** (change_dbc / 20)
+    record(folder / "loft_zero.txt", v_out=stepped(zero, later))
+    record(folder / "loft_full.txt", v_out=sine(1.0))
+    if change_dbc < -70:
+        assert figures(capsys, ["loft"])["loft_dbc"] == pytest.approx(20 * np.log10(later), abs=0.01)
+    else:
+        assert "still moving" in failure(capsys, ["loft"])
+
+
+@pytest.mark.parametrize("drift_db", [0.07, -0.07])
+def test_loft_full_tone_keeps_the_plain_rule(folder, capsys, drift_db):
+    record(folder / "loft_zero.txt", v_out=sine(10 ** (-55 / 20)))
+    record(folder / "loft_full.txt", v_out=stepped(1.0, 10 ** (drift_db / 20)))
+    error = failure(capsys, ["loft"])
+    assert "more than 0.05 dB apart" in error and "above" not in error
+
+
+@pytest.mark.parametrize("missing", ["loft_zero.txt", "loft_full.txt"])
+def test_loft_missing_record_fails(folder, capsys, missing):
+    for name in ("loft_zero.txt", "loft_full.txt"):
+        record(folder / name, v_out=sine(0.01 if name == "loft_zero.txt" else 1.0))
+    (folder / missing).unlink()
+    assert "No such file" in failure(capsys, ["loft"])
+
+
 # wake time
 
 def staircase(edge, steps):
