@@ -12,12 +12,13 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from odira.measure import NGSPICE_ERROR
 CONFIG = ROOT / "signoff" / "odira.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice"
 STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)")
-ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
 
 
 def bench_entry(name):
@@ -111,7 +112,7 @@ def timed(command, folder, log, minutes, environment=None):
 def figures(log):
     found, problems = [], []
     for line in Path(log).read_text(errors="replace").splitlines():
-        if ERROR.match(line) and not problems:
+        if NGSPICE_ERROR.match(line) and not problems:
             problems.append(line.strip())
         match = FIGURE.match(line)
         if not match:

@@ -10,6 +10,7 @@ POINTS = 64
 LEAST_ROWS = 16
 SETTLED_DB = 0.05
 LOFT_CHANGE_DBC = -70
+NGSPICE_ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
 SUPPLIES = [["v(vdd)", "i(vvdd)"], ["v(vdd_lo)", "i(vvdd_lo)"]]
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -338,6 +339,11 @@ def parser():
     return top
 
 
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(arguments=None):
     try:
         options = parser().parse_args(arguments)
@@ -345,8 +351,7 @@ def main(arguments=None):
     except Exception as error:
         print(f"odira.measure: {error}".replace("\n", " "), file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    report(figures)
     return 0
 
 
