@@ -4,7 +4,9 @@ ODIRA lo feedthrough, zero and full-scale envelope in the same mismatch sample, 
 .param flo=2.44g envd=1.0 code=7 bias_on=1 lo_on=1 lo_start=0
 .include bench/fixture.sp
 .include bench/held.sp
-.option method=gear reltol=1e-4 klu
+* one mismatch sample at ss_cold has no operating point at zero envelope without a 1 T shunt on every
+* node; the shunts draw picoamperes and leave the other samples' figures as they were
+.option method=gear reltol=1e-4 klu rshunt=1e12
 
 .control
 set wr_singlescale
