@@ -11,7 +11,7 @@ include mk/crossings.mk
 include mk/mismatch.mk
 include mk/stress.mk
 
-.PHONY: all packages test signoff network bias lobuf powerup model flow two-tone plots clean
+.PHONY: all packages test signoff network bias lobuf powerup model flow two-tone two-tone-mismatch plots clean
 
 all: rtl
 
@@ -42,9 +42,17 @@ network bias lobuf powerup model: rtl extracted
 flow:
 	bash flow/run.sh
 
-# two tones through the whole macro at tt, outside CI; its IM3 is compared with the model's
+# two tones through the whole macro at tt, outside CI, beside the model: tones 20 and 5 MHz apart on the
+# nominal circuit, and 20 MHz under the loft row's ten mismatch samples beside the model's im3_mismatch_dbc
+TWO_TONE_BUILD = build/two_tone
 two-tone: rtl extracted
-	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --out build/two_tone
+	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --out $(TWO_TONE_BUILD)/tones_20mhz
+	$(SIGNOFF) sim $(CONFIG) two_tone_5mhz --corner tt --out $(TWO_TONE_BUILD)/tones_5mhz
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(TWO_TONE_BUILD)/model
+
+two-tone-mismatch: rtl extracted
+	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --samples 10 -j 4 --out $(TWO_TONE_BUILD)/mismatch
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 10 -j 4 --out $(TWO_TONE_BUILD)/mismatch_model
 
 # the datasheet's plots, from the records of a whole sign-off run of signoff/odira.toml
 plots: layout

@@ -2,10 +2,12 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import signal
 
 from odira import model
 
 CASES = Path(__file__).parent / "cases" / "model"
+CARRIER = model.CARRIER
 
 
 # output power
@@ -32,24 +34,41 @@ def test_no_power_fails():
         model.dbm(0.0)
 
 
-# two tones
+# two tones through a static curve
 
-def test_linear_transfer_gives_im3_below_the_floor():
-    assert model.two_tone_im3(lambda envelope: 2e-3 * envelope, 0.5) < -120
+def static_im3(curve, amplitude=0.5, spacing=20e6):
+    return model.im3_dbc(model.sidebands(model.polar_two_tone(curve, amplitude, spacing)))
 
 
-def test_cubic_transfer_gives_the_analytic_im3():
+def test_linear_curve_gives_im3_below_the_floor():
+    assert static_im3(lambda envelope: 2e-3 * envelope) < -120
+
+
+def test_cubic_curve_gives_the_analytic_im3():
     g1, g3, amplitude = 1.0, 0.4, 0.5
     analytic = 20 * np.log10((g3 * amplitude ** 3 / 4) / (g1 * amplitude - 3 * g3 * amplitude ** 3 / 4))
-    found = model.two_tone_im3(lambda envelope: g1 * envelope - g3 * envelope ** 3, amplitude)
+    found = static_im3(lambda envelope: g1 * envelope - g3 * envelope ** 3, amplitude)
     assert found == pytest.approx(analytic, abs=0.1)
     assert -32 < found < -31
 
 
 def test_tones_carry_half_the_envelope_amplitude():
-    lines = model.sidebands(model.two_tone(lambda envelope: envelope, 0.5))
+    lines = model.sidebands(model.polar_two_tone(lambda envelope: envelope, 0.5, 20e6))
     assert lines[1] == pytest.approx(0.25) and lines[-1] == pytest.approx(0.25)
     assert lines[0] < 1e-12 and lines[2] < 1e-12
+
+
+def test_static_curve_from_held_levels_is_odd_and_keeps_its_leak():
+    levels = np.linspace(0, 1, 11)
+    carriers = (levels - 0.1 * levels ** 3) * np.exp(0.3j * levels) + 0.01j
+    curve = model.static_curve(levels, carriers)
+    assert curve(np.array([0.5]))[0] == pytest.approx((0.5 - 0.0125) * np.exp(0.15j) + 0.01j, abs=1e-3)
+    assert curve(np.array([-0.5]))[0] - 0.01j == pytest.approx(-(curve(np.array([0.5]))[0] - 0.01j), abs=1e-12)
+    assert curve(np.array([0.0]))[0] == pytest.approx(0.01j)
+    moved = model.static_curve(levels, carriers, leak=0.02)
+    assert moved(np.array([0.0]))[0] == pytest.approx(0.02)
+    with pytest.raises(model.ModelError, match="beyond the held levels"):
+        curve(np.array([1.2]))
 
 
 def test_im3_takes_the_worse_side_in_either_order():
@@ -58,6 +77,14 @@ def test_im3_takes_the_worse_side_in_either_order():
     assert model.im3_dbc(lines) == pytest.approx(-20)
     lines.update({-3: 0.1, 3: 0.01})
     assert model.im3_dbc(lines) == pytest.approx(-20)
+
+
+def test_worst_takes_the_largest_in_either_order():
+    assert model.worst({"2mhz": -41.0, "5mhz": -39.5, "20mhz": -35.2}) == "20mhz"
+    assert model.worst({"20mhz": -35.2, "5mhz": -39.5, "2mhz": -41.0}) == "20mhz"
+    assert model.worst({"20mhz": -44.0, "2mhz": -41.0}) == "2mhz"
+    with pytest.raises(model.ModelError):
+        model.worst({})
 
 
 def test_worst_step_in_either_order():
@@ -69,24 +96,114 @@ def test_worst_step_in_either_order():
         model.worst_step_error([])
 
 
-# switching efficiency and noise
+# the envelope path's memory
 
-def test_delivered_current_takes_the_part_in_phase_with_the_falling_drain():
-    frequency = 2.44e9
-    time = np.arange(0, 40 / frequency, 1 / (frequency * 80))
-    phase = 2 * np.pi * frequency * time
-    voltage = 2.0 * np.cos(phase)
-    current = -0.01 * np.cos(phase) + 0.005 * np.sin(phase)
-    assert model.delivered_current(time, current, voltage, frequency, 0.0, 20) == pytest.approx(0.01, rel=1e-3)
-    assert model.delivered_current(time, -current, voltage, frequency, 0.0, 20) == pytest.approx(-0.01, rel=1e-3)
+ALL_PASS = {"zero": np.inf, "pole": np.inf, "second_pole": np.inf, "delay": 0.0}
 
 
-def test_noise_has_its_known_value():
-    # 1e-22 A^2/Hz of drain current difference at baseband: 200 / 4 (2/pi)^2 1e-22 W/Hz = -176.9 dBm/Hz
-    found = 10 * np.log10(model.folded_noise_mw_hz(1e-22, 0.0, 1.0, 0.0))
-    assert found == pytest.approx(10 * np.log10(50 * 4 / np.pi ** 2 * 1e-22 * 1e3), abs=1e-9)
-    assert found == pytest.approx(-176.9, abs=0.1)
-    assert 10 * np.log10(model.folded_noise_mw_hz(0.0, 1e-22, 0.5, 0.0)) == pytest.approx(-173.0, abs=0.05)
+def one_pole(pole, delay=0.0):
+    return [(0.0, {"zero": np.inf, "pole": pole, "second_pole": np.inf, "delay": delay})]
+
+
+def simulated_im3(curve, pole, spacing, amplitude=0.5, delay=0.0, periods=6, steps=24000):
+    """The polar two-tone through a one-pole filter, integrated in time by scipy to its steady state;
+    returns the lower and upper products in dBc."""
+    period = 2 / spacing
+    time = np.arange(periods * steps) * period / steps
+    envelope = amplitude * np.abs(np.cos(np.pi * spacing * (time - delay)))
+    _, filtered, _ = signal.lsim(([1.0], [1 / (2 * np.pi * pole), 1.0]), envelope, time)
+    last = slice((periods - 1) * steps, periods * steps)
+    baseband = np.sign(np.cos(np.pi * spacing * time[last] + 1e-9)) * curve(filtered[last])
+    spectrum = np.abs(np.fft.fft(baseband))
+    return 20 * np.log10(spectrum[-3] / spectrum[-1]), 20 * np.log10(spectrum[3] / spectrum[1])
+
+
+def model_sides(curve, table, spacing, amplitude=0.5, skew=0.0):
+    return model.im3_sides(model.sidebands(model.polar_two_tone(curve, amplitude, spacing, table, skew)))
+
+
+def test_all_pass_path_gives_the_static_figures_exactly():
+    curve = lambda envelope: (envelope - 0.3 * envelope ** 3) * np.exp(0.4j * envelope ** 2)
+    static = model.sidebands(model.polar_two_tone(curve, 0.5, 20e6))
+    passed = model.sidebands(model.polar_two_tone(curve, 0.5, 20e6, [(0.0, ALL_PASS), (1.0, ALL_PASS)], 0.0))
+    for order in static:
+        assert passed[order] == pytest.approx(static[order], rel=1e-9, abs=1e-15)
+
+
+def test_path_that_does_not_vary_filters_as_its_response():
+    table = [(0.0, {"zero": 80e6, "pole": 110e6, "second_pole": 200e6, "delay": 0.15e-9})]
+    period, points = 2 / 20e6, model.TWO_TONE_POINTS
+    envelope = 0.5 * np.abs(np.cos(np.pi * 20e6 * (np.arange(points) + 0.5) * period / points))
+    frequency = np.fft.fftfreq(points, period / points)
+    expected = np.fft.ifft(np.fft.fft(envelope) * model.path_response(frequency, **table[0][1])).real
+    assert np.abs(model.through_path(envelope, table, period / points) - expected).max() < 1e-12
+
+
+def test_path_that_slows_with_the_level_adds_to_the_products_of_its_fast_end():
+    slow, fast = 60e6, 120e6
+    varying = [(0.0, one_pole(fast)[0][1]), (0.5, one_pole(slow)[0][1])]
+    curve = lambda envelope: envelope
+    found = max(model_sides(curve, varying, 20e6))
+    assert found > max(model_sides(curve, one_pole(fast), 20e6)) + 3
+    assert abs(found - max(model_sides(curve, one_pole(slow), 20e6))) > 0.2
+
+
+def test_one_pole_gives_its_products_on_the_polar_two_tone():
+    curve = lambda envelope: envelope
+    found = model_sides(curve, one_pole(100e6), 20e6)
+    expected = simulated_im3(curve, 100e6, 20e6)
+    assert found[0] == pytest.approx(expected[0], abs=0.1)
+    assert found[1] == pytest.approx(expected[1], abs=0.1)
+    assert -45 < max(found) < -25
+    assert max(model_sides(curve, one_pole(200e6), 20e6)) < max(found) - 3
+
+
+def test_delay_between_the_paths_raises_the_products():
+    curve = lambda envelope: envelope
+    aligned = max(model_sides(curve, [(0.0, ALL_PASS)], 20e6))
+    skewed = max(model_sides(curve, [(0.0, dict(ALL_PASS, delay=1e-9))], 20e6))
+    assert aligned < -100 and -60 < skewed < -45
+
+
+@pytest.mark.parametrize("turn", [0.3, -0.3])
+def test_am_pm_with_a_pole_gives_unequal_sidebands_in_the_right_order(turn):
+    curve = lambda envelope: envelope * np.exp(1j * turn * envelope)
+    lower, upper = model_sides(curve, one_pole(100e6), 20e6)
+    expected_lower, expected_upper = simulated_im3(curve, 100e6, 20e6)
+    assert abs(lower - upper) > 1
+    assert (lower > upper) == (expected_lower > expected_upper)
+    assert lower == pytest.approx(expected_lower, abs=0.1) and upper == pytest.approx(expected_upper, abs=0.1)
+
+
+def test_am_pm_of_the_other_sign_swaps_the_worse_side():
+    sides = [model_sides(lambda envelope, turn=turn: envelope * np.exp(1j * turn * envelope), one_pole(100e6), 20e6)
+             for turn in (0.3, -0.3)]
+    assert (sides[0][0] > sides[0][1]) != (sides[1][0] > sides[1][1])
+
+
+@pytest.mark.parametrize("phase", [0.0, np.pi / 2, np.pi])
+def test_leak_adds_0_85_of_itself_to_each_product(phase):
+    leak = 0.003 * np.exp(1j * phase)
+    lower, upper = model_sides(lambda envelope: envelope + leak, None, 20e6)
+    rule = 20 * np.log10(0.85 * abs(leak))
+    assert lower == pytest.approx(rule, abs=0.1) and upper == pytest.approx(rule, abs=0.1)
+
+
+def test_leak_in_its_worst_phase_adds_to_the_intrinsic_product():
+    levels = np.linspace(0, 1, 41)
+    carriers = levels - 0.1 * levels ** 3
+    intrinsic = static_im3(model.static_curve(levels, carriers))
+    leak = 10 ** (-50 / 20)
+    table = [(0.0, dict(ALL_PASS, pole=1e12, second_pole=1e13)), (1.0, dict(ALL_PASS, pole=1e12, second_pole=1e13))]
+    figures = model.envelope_figures(table, levels, carriers, 0.0, leak)
+    expected = 20 * np.log10(10 ** (intrinsic / 20) + 0.85 * leak)
+    assert figures["im3_mismatch_dbc"] == pytest.approx(expected, abs=0.1)
+    assert figures["im3_dbc"] == pytest.approx(intrinsic, abs=0.05)
+
+
+def test_group_delay_of_a_pole_and_a_delay():
+    response = lambda frequency: model.path_response(frequency, 1e12, 100e6, 1e12, 0.2e-9)
+    assert model.group_delay(response, 1e6) == pytest.approx(1 / (2 * np.pi * 100e6) + 0.2e-9, rel=1e-3)
 
 
 # characterisation files
@@ -132,3 +249,129 @@ def test_loss_is_interpolated_inside_the_band_only():
 def test_noise_densities_are_squared():
     baseband, carrier = model.noise_densities(CASES / "noise.txt")
     assert baseband == pytest.approx(1e-22) and carrier == pytest.approx(1e-24)
+
+
+def write_response(path, pole, delay, zero=1e12, level=0.0, columns=("real_part", "imaginary_part", "level")):
+    frequency = np.logspace(6, 9, 121)
+    response = 0.02 * model.path_response(frequency, zero, pole, 1e12, delay)
+    parts = {"real_part": response.real, "imaginary_part": response.imag, "level": np.full(len(frequency), level)}
+    table = np.column_stack([frequency] + [parts[name] for name in columns])
+    np.savetxt(path, table, header=" ".join(("frequency",) + tuple(columns)), comments="")
+    return path
+
+
+def test_envelope_path_fit_finds_its_pole_and_delay(tmp_path):
+    level, found = model.envelope_path(write_response(tmp_path / "envelope.txt", 110e6, 0.14e-9, level=0.3))
+    assert level == 0.3
+    fitted = lambda frequency: model.path_response(frequency, **found)
+    true = lambda frequency: model.path_response(frequency, 1e12, 110e6, 1e12, 0.14e-9)
+    frequency = np.linspace(1e6, 500e6, 50)
+    assert np.abs(fitted(frequency) - true(frequency)).max() < 0.005
+    assert model.group_delay(fitted, 10e6) == pytest.approx(model.group_delay(true, 10e6), abs=5e-12)
+    assert model.bandwidth(fitted) == pytest.approx(110e6, rel=0.01)
+
+
+def test_envelope_path_fit_finds_a_zero_below_its_pole(tmp_path):
+    _, found = model.envelope_path(write_response(tmp_path / "envelope.txt", 300e6, 0.1e-9, zero=150e6))
+    response = lambda frequency: model.path_response(frequency, **found)
+    assert abs(response(100e6)) == pytest.approx(abs(model.path_response(100e6, 150e6, 300e6, 1e12, 0.1e-9)), rel=0.01)
+
+
+def test_envelope_path_without_its_imaginary_part_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="no column"):
+        model.envelope_path(write_response(tmp_path / "envelope.txt", 110e6, 0.1e-9, columns=("real_part", "level")))
+
+
+def test_envelope_path_that_no_fit_follows_fails(tmp_path):
+    path = write_response(tmp_path / "envelope.txt", 110e6, 0.1e-9)
+    table = np.loadtxt(path, skiprows=1)
+    table[60:, 1] *= -1
+    np.savetxt(path, table, header="frequency real_part imaginary_part level", comments="")
+    with pytest.raises(model.ModelError, match="fitted response"):
+        model.envelope_path(path)
+
+
+def test_envelope_paths_rise_from_zero_past_the_two_tone_peak(tmp_path):
+    for index, (level, pole) in enumerate([(0.0, 110e6), (0.3, 100e6), (0.6, 90e6)]):
+        write_response(tmp_path / f"envelope_{index}.txt", pole, 0.1e-9, level=level)
+    table = model.envelope_paths(tmp_path)
+    assert [level for level, _ in table] == [0.0, 0.3, 0.6]
+    assert table[2][1]["pole"] == pytest.approx(90e6, rel=0.01)
+    (tmp_path / "envelope_2.txt").unlink()
+    with pytest.raises(model.ModelError, match="must rise from 0"):
+        model.envelope_paths(tmp_path)
+
+
+def write_levels(path, levels, carrier=20e-3, turn=-0.4, lo_delay=80e-12, hold=12e-9, drift=0.0, drop=None):
+    """A held-level record: each level's drain current is level * carrier at a phase that grows with the
+    level, the gates follow the LO source by lo_delay, and drift adds a slow ramp to one level."""
+    step = 1 / (CARRIER * 64)
+    edges = 20e-9 + hold * np.arange(len(levels) - 1)
+    stop = edges[-1] + 2 * hold
+    time = np.arange(0, stop, step)
+    envelope = np.zeros_like(time)
+    for edge, level in zip(edges, levels[1:]):
+        envelope[time > edge] = level
+    phase = 2 * np.pi * CARRIER * time
+    size = envelope * carrier * (1 + drift * (time - 20e-9) / stop)
+    columns = {
+        "v(env_ps)": 0.8 + envelope / 2,
+        "v(env_ns)": 0.8 - envelope / 2,
+        "i(vamp_p)": size * np.cos(phase + turn * envelope) / 2,
+        "i(vamp_n)": -size * np.cos(phase + turn * envelope) / 2,
+        "v(lp)": 0.15 * np.cos(phase),
+        "v(ln)": -0.15 * np.cos(phase),
+        "v(lo_gp32)": 2 + 0.3 * np.cos(phase - 2 * np.pi * CARRIER * lo_delay),
+        "v(lo_gn32)": 2 - 0.3 * np.cos(phase - 2 * np.pi * CARRIER * lo_delay),
+    }
+    if drop:
+        del columns[drop]
+    np.savetxt(path, np.column_stack([time] + list(columns.values())), header=" ".join(["time", *columns]), comments="")
+    return path
+
+
+LEVELS = [0, 0.025, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 1.0]
+
+
+def test_held_levels_give_the_curve_and_the_lo_delay(tmp_path):
+    levels, carriers, lo_delay = model.held_levels(write_levels(tmp_path / "levels.txt", LEVELS))
+    assert levels == pytest.approx(LEVELS, abs=1e-9)
+    assert abs(carriers[-1]) == pytest.approx(20e-3, rel=1e-3)
+    assert abs(carriers[7]) == pytest.approx(10e-3, rel=1e-3)
+    assert np.angle(carriers[7] / carriers[-1]) == pytest.approx(0.4 * 0.5, abs=1e-3)
+    assert lo_delay == pytest.approx(80e-12, abs=0.5e-12)
+
+
+def test_held_levels_still_moving_fail(tmp_path):
+    with pytest.raises(model.ModelError, match="still moving"):
+        model.held_levels(write_levels(tmp_path / "levels.txt", LEVELS, drift=0.5))
+
+
+def test_held_levels_that_miss_full_scale_fail(tmp_path):
+    with pytest.raises(model.ModelError, match="full scale"):
+        model.held_levels(write_levels(tmp_path / "levels.txt", LEVELS[:-1]))
+
+
+def test_held_levels_without_the_gates_fail(tmp_path):
+    with pytest.raises(model.ModelError, match="no column"):
+        model.held_levels(write_levels(tmp_path / "levels.txt", LEVELS, drop="v(lo_gn32)"))
+
+
+def write_tone(path, amplitude, phase, stop=37e-9):
+    time = np.arange(0, stop, 1 / (CARRIER * 64))
+    np.savetxt(path, np.column_stack([time, amplitude * np.cos(2 * np.pi * CARRIER * time + phase)]), header="time v(out)", comments="")
+
+
+def test_macro_carriers_give_the_leak_with_its_phase(tmp_path):
+    write_tone(tmp_path / "pout.txt", 1.0, 0.3)
+    write_tone(tmp_path / "pout_zero.txt", 0.01, 0.3 + 2.0)
+    full, leak = model.macro_carriers(tmp_path)
+    assert full == pytest.approx(10.0, abs=0.01)
+    assert abs(leak) == pytest.approx(0.01, rel=1e-3)
+    assert np.angle(leak) == pytest.approx(2.0, abs=1e-3)
+
+
+def test_macro_carriers_without_the_zero_envelope_record_fail(tmp_path):
+    write_tone(tmp_path / "pout.txt", 1.0, 0.3)
+    with pytest.raises(model.ModelError, match="No such file"):
+        model.macro_carriers(tmp_path)

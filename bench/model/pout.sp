@@ -1,4 +1,4 @@
-ODIRA model comparison: the macro's output power at code 7, 2.44 GHz, full-scale envelope
+ODIRA model comparison: the macro's output at code 7, 2.44 GHz, with zero and full-scale envelope
 .include netlist/odira.sp
 .include bench/load.sp
 .param flo=2.44g envd=1.0 code=7 bias_on=1 lo_on=1 lo_start=0
@@ -8,9 +8,21 @@ ODIRA model comparison: the macro's output power at code 7, 2.44 GHz, full-scale
 * drawn a fifth short did), and a 1 T shunt on every node lets it converge; the shunts draw picoamperes
 .option method=gear reltol=1e-4 klu rshunt=1e12
 
+* both envelopes in one deck, so that the carrier left at zero envelope and the full output come from
+* one mismatch sample; the lo starts at time zero in both, so their phases compare
 .control
 set wr_singlescale
 set wr_vecnames
+
+alterparam envd=0
+reset
+save v(out)
+tran 2p 37n 0 10p
+wrdata pout_zero.txt v(out)
+destroy all
+
+alterparam envd=1.0
+reset
 save v(out)
 tran 2p 37n 0 10p
 wrdata pout.txt v(out)

@@ -6,7 +6,7 @@ ODIRA model characterisation: V/I transfer into the arrays and the arrays' mirro
 vvdd vdd 0 {vdd}
 
 * envelope, 0.8 V common mode, 200 ohm a side; vsweep sets env_p - env_n
-vsweep envd 0 {envd}
+vsweep envd 0 dc {envd} ac 1
 vcm env_cm 0 0.8
 eep env_ps env_cm envd 0 0.5
 een env_ns env_cm envd 0 -0.5
@@ -89,5 +89,32 @@ compose idrain_p values ($ip_1) ($ip_2) ($ip_3) ($ip_4) ($ip_5) ($ip_6) ($ip_7)
 compose idrain_n values ($in_1) ($in_2) ($in_3) ($in_4) ($in_5) ($in_6) ($in_7)
 setscale code
 wrdata mirror.txt ia ib idrain_p idrain_n
+destroy all
+
+* envelope path at code 7 from env to the arrays' output current through the quad's sources, at envelope
+* levels up to beyond the two-tone's peak, because the diodes' pole moves with their currents
+alterparam code = 7
+set index = 0
+foreach level 0 0.1 0.2 0.3 0.4 0.5 0.6
+  alterparam envd = $level
+  reset
+  save i(vsense_p) i(vsense_n)
+  ac dec 40 1meg 1g
+  let hertz = real(frequency)
+  let response = i(vsense_p) - i(vsense_n)
+  let real_part = real(response)
+  let imaginary_part = imag(response)
+  set response_plot = $curplot
+  setplot new
+  let frequency = {$response_plot}.hertz
+  let real_part = {$response_plot}.real_part
+  let imaginary_part = {$response_plot}.imaginary_part
+  let level = 0 * frequency + $level
+  setscale frequency
+  wrdata envelope_{$index}.txt real_part imaginary_part level
+  destroy all
+  let next = $index + 1
+  set index = "$&next"
+end
 .endc
 .end

@@ -1,0 +1,17 @@
+ODIRA two-tone polar envelope with tones 5 MHz apart at code 7, peak 6 dB below full scale, 2.44 GHz
+.include netlist/odira.sp
+.include bench/load.sp
+.param flo=2.44g df=5meg amplitude=0.5 code=7 bias_on=1 lo_on=1
+.option method=gear reltol=1e-4 klu
+
+.include bench/polar.sp
+
+* one envelope period of 400 ns after 30 ns of settling
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out)
+tran 2p 430n 0 10p
+wrdata two_tone.txt v(out)
+.endc
+.end
