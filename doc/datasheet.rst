@@ -241,6 +241,154 @@ Code c enables blocks 0 to c-1 of both arrays. The input diode of each array is 
 
 N is the arrays' output current difference over their input difference. The measured N and the output power at 2.44 GHz with a full-scale envelope come from the model (``model`` bench, each corner of the eighth sign-off run in the design notes). At codes 1 to 3 the small array currents leave the quad's gate-to-drain coupling a visible share of the tone, so those steps are not 6 dB. The top three steps on transistors are given under electrical characteristics.
 
+Envelope path
+-------------
+
+The envelope path runs from env_p and env_n through the V/I pair and the array diodes to the quad's sources. Its response is shaped mainly by the array diodes' pole, which moves with their current and therefore with the envelope. A 1.63 pF cap_cmim across the V/I's degeneration resistor, between the pair's sources, places a zero near that pole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12 12
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - 3 dB bandwidth, zero envelope
+     - 283
+     - 380
+     - 175
+     - MHz
+   * - Group delay at 10 MHz, zero envelope
+     - 0.67
+     - 0.30
+     - 1.09
+     - ns
+   * - 3 dB bandwidth, half of full scale
+     - 236
+     - 322
+     - 145
+     - MHz
+   * - Group delay at 10 MHz, half of full scale
+     - 0.87
+     - 0.51
+     - 1.28
+     - ns
+   * - LO path delay, LO source to the quad gates
+     - 0.079
+     - 0.081
+     - 0.075
+     - ns
+   * - Envelope path less LO path, zero envelope
+     - 0.59
+     - 0.22
+     - 1.02
+     - ns
+
+The figures come from the model (``model`` bench, each corner of the ninth sign-off run in the design notes). The model fits one zero, two poles and a delay to an AC run of the path at gain code 7, driven from 200 ohm a side with the quad held in one state, at envelope levels of 0 to 0.6 of full scale in steps of 0.1. The LO path's delay is the phase delay at 2.44 GHz from the LO source to the gates of quad segment 32, taken from the held-level transient described below. The last row is the envelope path's group delay at zero envelope less the LO path's delay. At ss_cold and zero envelope the response rises by 0.7 dB near 100 MHz before it falls.
+
+A polar baseband pre-aligns its envelope and phase paths, and it can take up the delay difference above in that alignment. The IM3 rows are judged without it, with the envelope and the LO's phase inversions applied at the pins at the same instant.
+
+The core's static AM-AM and AM-PM at gain code 7 are taken from the carrier of the quad's drain current with the envelope held at 12 levels from 0 to full scale, through the V/I, the arrays, the LO buffer and the core. Both are relative to full scale. AM-AM is the gain at a level over the gain at full scale, and AM-PM is the carrier's phase at a level less its phase at full scale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12 12
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - AM-AM at half of full scale
+     - 0.50
+     - 0.44
+     - 0.40
+     - dB
+   * - AM-PM at half of full scale
+     - -4.1
+     - -4.2
+     - -3.5
+     - degrees
+
+These figures come from the model's static curve through the held levels (``model`` bench, ninth sign-off run in the design notes).
+
+.. figure:: am_pm.png
+   :width: 80%
+
+   AM-AM and AM-PM of the core at gain code 7 against the envelope, relative to full scale: the model's static curve (lines) and the held levels on the extracted core (points) at each corner, from the ``model`` bench of the ninth sign-off run in the design notes.
+
+IM3 is given for a polar two-tone envelope with its peak 6 dB below full scale at gain code 7. The envelope is A abs(cos(pi df t)) with A at half of full scale, and the LO is inverted wherever cos(pi df t) is negative, df being the tone spacing. The model passes the envelope through the envelope path, weighting at each instant the responses of the two characterised levels on either side of the envelope's level, then through the core's static curve, and inverts its LO after the LO path's delay. Each figure is the worse of the two products at 3 df/2 either side of the carrier, each against the tone beside it. Up to 20 MHz the lower product is the worse one at every corner, in the model and in the whole macro. Extracted figures come from the whole macro with the drawn core extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 9 9 9 9 24
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Source, bench
+   * - IM3, tones 2 MHz apart
+     - -41.1
+     - -41.1
+     - -44.1
+     - dBc
+     - model, model
+   * - IM3, tones 5 MHz apart
+     - -40.6
+     - -40.8
+     - -43.0
+     - dBc
+     - model, model
+   * - IM3 of the whole macro, tones 5 MHz apart
+     - TBD
+     -
+     -
+     - dBc
+     - extracted, two_tone_5mhz (make two-tone)
+   * - IM3, tones 20 MHz apart
+     - -38.1
+     - -41.0
+     - -36.6
+     - dBc
+     - model, model
+   * - IM3 of the whole macro, tones 20 MHz apart
+     - -37.8
+     - -41.0
+     - -36.3
+     - dBc
+     - extracted, two_tone_agree
+   * - IM3, worst of 2, 5 and 20 MHz (row im3, at most -30)
+     - -38.1
+     - -40.8
+     - -36.6
+     - dBc
+     - model, model
+   * - Model less the whole macro, tones 20 MHz apart (row im3_agree, -2 to 2)
+     - -0.36
+     - -0.02
+     - -0.25
+     - dB
+     - model and extracted, two_tone_agree
+   * - IM3 with each mismatch sample's zero-envelope carrier, worst of 10 samples (row im3_mismatch, at most -30)
+     - -34.8
+     -
+     -
+     - dBc
+     - model, model
+
+The products grow with the tone spacing at tt and ff_hot, most at ff_hot, where the envelope path is slowest and the model reaches -29.8 dBc at 40 MHz. The rows judge spacings up to 20 MHz. The whole macro's figure at 5 MHz comes from one run of ``make two-tone`` at tt, outside CI, and every other IM3 figure from the ninth sign-off run in the design notes.
+
+Any carrier left at zero envelope turns over with the LO's inversions and adds to the products. Row im3_mismatch takes ten fixed-seed mismatch samples at tt. For each sample the model takes the carrier that the macro leaves at zero envelope, turned to its worst phase, in place of its own, and keeps the worst of the 2, 5 and 20 MHz figures. The worst sample leaves a zero-envelope carrier of -42.1 dBc.
+
+.. figure:: im3_spacing.png
+   :width: 70%
+
+   Worse IM3 product against tone spacing at gain code 7, peak 6 dB below full scale: the model at each corner (lines, ``model`` bench) and the whole macro on the extracted core (points), at 20 MHz at each corner (``two_tone_agree`` bench), both from the ninth sign-off run in the design notes, and at 5 MHz at tt (one run of ``make two-tone`` at tt, outside CI).
+
 Wake-up and power-down
 ----------------------
 
@@ -356,18 +504,6 @@ Gain code 7, full-scale envelope, 2.44 GHz, unless stated. Minimum and maximum a
      - -38.8
      - dBc
      - extracted, loft
-   * - IM3, polar two-tone envelope with its peak 6 dB below full scale
-     - -47.2
-     - -45.6
-     - -43.1
-     - dBc
-     - model
-   * - IM3 of the whole macro, tones 20 MHz apart, tt
-     -
-     - -33.3
-     -
-     - dBc
-     - extracted, two_tone (make two-tone)
    * - Model maximum output power less the transistors'
      - -0.006
      - 0.000
@@ -435,7 +571,7 @@ Gain code 7, full-scale envelope, 2.44 GHz, unless stated. Minimum and maximum a
      -
      - layout, flow
 
-Every figure comes from the eighth sign-off run in the design notes except the whole-macro IM3, which comes from one run of ``make two-tone`` at tt, outside CI. Typical is tt, and minimum and maximum are the lowest and highest of tt, ss_cold and ff_hot, except where the parameter names its conditions. The sequencer's figures come from its routed layout with parasitics (one run, no corners of its own). The noise figures are estimates from .noise with the quad held in one state, because ngspice has no periodic noise analysis. The model's IM3 has no memory, and the whole macro's IM3 is worse at wide tone spacing (the design notes give -40.9 dBc at 5 MHz spacing).
+Every figure comes from the eighth sign-off run in the design notes. IM3 is given under envelope path. Typical is tt, and minimum and maximum are the lowest and highest of tt, ss_cold and ff_hot, except where the parameter names its conditions. The sequencer's figures come from its routed layout with parasitics (one run, no corners of its own). The noise figures are estimates from .noise with the quad held in one state, because ngspice has no periodic noise analysis.
 
 .. figure:: pout_code.png
    :width: 70%
@@ -447,9 +583,4 @@ Every figure comes from the eighth sign-off run in the design notes except the w
 
    Output power across the band at code 7: the ``pout`` bench on the extracted core (points) and the model (dashed) at each corner, from the eighth sign-off run in the design notes.
 
-.. figure:: two_tone.png
-   :width: 70%
-
-   The model's output lines for a polar two-tone envelope with its peak 6 dB below full scale at tt, drawn for tones 20 MHz apart (the model has no memory, so the spacing only labels the axis), from the eighth sign-off run in the design notes.
-
-The plots are made by doc/plots.py from a sign-off run's records (``make plots``). Those shown were drawn from the records of ``signoff run signoff/odira.toml --release`` on the eighth run's clean clone, whose row figures equal the eighth run's.
+The plots are made by doc/plots.py from a sign-off run's records and, for the whole macro at 5 MHz, from the records of ``make two-tone`` (``make plots``). The output power and wake-up plots shown were drawn from the records of ``signoff run signoff/odira.toml --release`` on the eighth run's clean clone, whose row figures equal the eighth run's.

@@ -16,19 +16,14 @@ from odira import measure, model
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 BAND = (("2p40", 2.40e9), ("2p44", 2.44e9), ("2p48", 2.48e9))
-PORT = 50.0
-SPACING = 20e6
+TONE_SPACINGS = np.union1d(np.geomspace(1e6, 40e6, 31), model.SPACINGS)
+NARROW_SPACING = 5e6
 
 
-def record_dbm(path, frequency=model.CARRIER):
-    time, found = measure.read(path, ["v(out)"])
-    return measure.settled_dbm(time, found["v(out)"], frequency, PORT, 20e-9, 20)
-
-
-def folder(run, bench, corner):
+def folder(run, bench, corner, source="a whole sign-off run"):
     path = Path(run) / "spec" / bench / corner
     if not path.is_dir():
-        raise SystemExit(f"plots: {path} is missing; the plots need a whole sign-off run")
+        raise SystemExit(f"plots: {path} is missing; the plots need {source}")
     return path
 
 
@@ -45,14 +40,14 @@ def save(fig, target):
     print(f"plots: wrote {target}")
 
 
-def power_against_code(run, target):
+def power_against_code(run, figures_of, target):
     fig, axes = figure()
     for corner in CORNERS:
-        figures = model.evaluate(folder(run, "model", corner))
+        figures = figures_of[corner]
         codes = list(model.CODES)
         axes.plot(codes, [figures[f"pout_c{code}_model_dbm"] for code in codes], "-", color=COLOURS[corner], label=f"{corner} model")
         steps = folder(run, "steps", corner)
-        measured = [record_dbm(steps / f"steps_{code}.txt") for code in (7, 6, 5, 4)]
+        measured = [model.transistor_pout_dbm(steps / f"steps_{code}.txt") for code in (7, 6, 5, 4)]
         axes.plot([7, 6, 5, 4], measured, "o", color=COLOURS[corner], label=f"{corner} extracted")
     axes.set_xlabel("gain code")
     axes.set_ylabel("output power (dBm)")
@@ -60,14 +55,14 @@ def power_against_code(run, target):
     save(fig, target)
 
 
-def power_across_band(run, target):
+def power_across_band(run, figures_of, target):
     fig, axes = figure()
     frequencies = [frequency / 1e9 for _, frequency in BAND]
     for corner in CORNERS:
         pout = folder(run, "pout", corner)
-        measured = [record_dbm(pout / f"pout_{name}.txt", frequency) for name, frequency in BAND]
+        measured = [model.transistor_pout_dbm(pout / f"pout_{name}.txt", frequency) for name, frequency in BAND]
         axes.plot(frequencies, measured, "o-", color=COLOURS[corner], label=f"{corner} extracted")
-        figures = model.evaluate(folder(run, "model", corner))
+        figures = figures_of[corner]
         axes.plot(frequencies, [figures[f"pout_{name}_model_dbm"] for name, _ in BAND], "--", color=COLOURS[corner], label=f"{corner} model")
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("output power (dBm)")
@@ -80,7 +75,7 @@ def wake_up(run, target, corner="tt"):
     time, found = measure.read(folder(run, "top", corner) / "top.txt", names)
     edge = measure.rising_edge(time, found["v(en)"], 0.1)
     periods = int(np.floor((time[-1] - edge) * model.CARRIER))
-    power = measure.envelope_mw(time, found["v(out)"], model.CARRIER, PORT, edge, periods)
+    power = measure.envelope_mw(time, found["v(out)"], model.CARRIER, model.PORT, edge, periods)
     centres = (np.arange(periods) + 0.5) / model.CARRIER * 1e9
 
     fig, (upper, lower) = plt.subplots(2, 1, figsize=(5.0, 3.8), dpi=110, sharex=True, gridspec_kw={"height_ratios": [2, 1]})
@@ -99,17 +94,52 @@ def wake_up(run, target, corner="tt"):
     save(fig, target)
 
 
-def two_tone(run, target, corner="tt"):
-    place = folder(run, "model", corner)
-    model.evaluate(place)
-    lines = np.loadtxt(place / "two_tone.txt", skiprows=1)
+def am_pm(run, target):
+    fig, (gain, phase) = plt.subplots(2, 1, figsize=(5.0, 3.8), dpi=110, sharex=True)
+    for corner in CORNERS:
+        levels, carriers, _ = model.held_levels(folder(run, "model", corner) / "levels.txt")
+        curve = model.static_curve(levels, carriers)
+        envelope = np.linspace(levels[1], 1, 200)
+        line = curve(envelope) / curve(1.0)
+        held = carriers[1:] / carriers[-1]
+        gain.plot(envelope, 20 * np.log10(np.abs(line) / envelope), "-", color=COLOURS[corner], label=f"{corner} model")
+        gain.plot(levels[1:], 20 * np.log10(np.abs(held) / levels[1:]), "o", color=COLOURS[corner], markersize=3, label=f"{corner} extracted")
+        phase.plot(envelope, np.degrees(np.angle(line)), "-", color=COLOURS[corner])
+        phase.plot(levels[1:], np.degrees(np.angle(held)), "o", color=COLOURS[corner], markersize=3)
+    gain.set_ylabel("AM-AM (dB)")
+    gain.legend(fontsize=7, ncol=3)
+    phase.set_ylabel("AM-PM (degrees)")
+    phase.set_xlabel("envelope (fraction of full scale)")
+    for axes in (gain, phase):
+        axes.grid(True, alpha=0.3)
+    save(fig, target)
+
+
+def im3_against_spacing(run, two_tone, target):
     fig, axes = figure()
-    offsets = lines[:, 0] * SPACING / 2 / 1e6
-    axes.vlines(offsets, -130, lines[:, 1], color="tab:blue")
-    axes.plot(offsets, lines[:, 1], "o", color="tab:blue", markersize=3)
-    axes.set_ylim(-130, 5)
-    axes.set_xlabel("offset from 2.44 GHz for tones 20 MHz apart (MHz)")
-    axes.set_ylabel("line power (dBm)")
+    for corner in CORNERS:
+        table, levels, carriers, lo_delay = model.envelope_model(folder(run, "model", corner))
+        curve = model.static_curve(levels, carriers)
+        products = []
+        for spacing in TONE_SPACINGS:
+            envelope, sign = model.polar_envelope(model.TWO_TONE_AMPLITUDE, spacing, table, lo_delay)
+            products.append(model.im3_dbc(model.sidebands(sign * curve(envelope))))
+        axes.plot(TONE_SPACINGS / 1e6, products, "-", color=COLOURS[corner], label=f"{corner} model")
+
+        # the macro's own two-tone, 20 MHz at every corner and 5 MHz at tt
+        spacings = [model.AGREE_SPACING]
+        measured = [max(model.transistor_two_tone(folder(run, "two_tone_agree", corner) / "two_tone.txt"))]
+        if corner == "tt":
+            narrow = folder(Path(two_tone) / "tones_5mhz", "two_tone_5mhz", corner, "a run of make two-tone")
+            spacings.append(NARROW_SPACING)
+            measured.append(max(model.transistor_two_tone(narrow / "two_tone.txt", NARROW_SPACING, periods=1)))
+        axes.plot(np.array(spacings) / 1e6, measured, "o", color=COLOURS[corner], label=f"{corner} extracted")
+    axes.set_xscale("log")
+    axes.minorticks_off()
+    axes.set_xticks([1, 2, 5, 10, 20, 40], ["1", "2", "5", "10", "20", "40"])
+    axes.set_xlabel("tone spacing (MHz)")
+    axes.set_ylabel("worse IM3 product (dBc)")
+    axes.legend(fontsize=7, ncol=2)
     save(fig, target)
 
 
@@ -122,13 +152,19 @@ def layout(target):
 def main():
     parser = argparse.ArgumentParser(prog="python3 doc/plots.py")
     parser.add_argument("--run", default="build/signoff/odira", help="folder of a whole sign-off run of signoff/odira.toml")
+    parser.add_argument("--two-tone", default="build/two_tone", help="folder of a run of make two-tone")
     parser.add_argument("--out", default="doc")
     options = parser.parse_args()
     out = Path(options.out)
-    power_against_code(options.run, out / "pout_code.png")
-    power_across_band(options.run, out / "pout_band.png")
-    wake_up(options.run, out / "wakeup.png")
-    two_tone(options.run, out / "two_tone.png")
+    try:
+        figures_of = {corner: model.evaluate(folder(options.run, "model", corner)) for corner in CORNERS}
+        power_against_code(options.run, figures_of, out / "pout_code.png")
+        power_across_band(options.run, figures_of, out / "pout_band.png")
+        wake_up(options.run, out / "wakeup.png")
+        am_pm(options.run, out / "am_pm.png")
+        im3_against_spacing(options.run, options.two_tone, out / "im3_spacing.png")
+    except (model.ModelError, measure.MeasureError) as error:
+        raise SystemExit(f"plots: {error}") from None
     layout(out / "odira_core_layout.png")
 
 
