@@ -48,7 +48,7 @@ TWO_TONE_BUILD = build/two_tone
 two-tone: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --out $(TWO_TONE_BUILD)/tones_20mhz
 	$(SIGNOFF) sim $(CONFIG) two_tone_5mhz --corner tt --out $(TWO_TONE_BUILD)/tones_5mhz
-	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(TWO_TONE_BUILD)/model
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out $(TWO_TONE_BUILD)/model
 
 two-tone-mismatch: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) two_tone --corner tt --samples 10 -j 4 --out $(TWO_TONE_BUILD)/mismatch
