@@ -344,7 +344,7 @@ IM3 is given for a polar two-tone envelope with its peak 6 dB below full scale a
      - dBc
      - model, model
    * - IM3 of the whole macro, tones 5 MHz apart
-     - TBD
+     - -41.3
      -
      -
      - dBc

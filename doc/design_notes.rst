@@ -320,10 +320,51 @@ Model
 The ``model`` bench characterises the V/I converter into the arrays (a DC sweep), the arrays at every gain code (operating points with the quad held in one state), the LO buffer driving the core at every code (a 30 ns transient each, eta taken as the drain current fundamental in phase with the output over the last two windows of 20 periods, which must agree within 0.05 dB) and the output network, and then runs the macro's own output-power transient at code 7 and 2.44 GHz. In scratch runs of the bench on the netlists of the first model commit (extracted core), the model's maximum output power was 7.663, 7.965 and 6.137 dBm at tt, ss_cold and ff_hot against 7.663, 7.957 and 6.143 dBm from the transistors, so agree_db was 0.000, 0.008 and -0.006 dB. The agreement is this close because eta is measured with the real LO buffer, the real core and the real load; what the model leaves out is the level shifters and the sequencer, which do not bear on the tone once the enables are settled. The model's coarse steps (5.55/5.81/5.91 dB at tt) match the ``steps`` bench within 0.01 dB. eta is above 1 at codes 1 to 3 (1.20 at code 1), because the quad's gate-to-drain coupling and the drain capacitance add a fundamental that is independent of the tiny array current; it does not touch the rows. Across the band the model moves with the network alone (it takes eta at 2.44 GHz), so it rises by 0.06 dB from 2.40 to 2.48 GHz where the transistors fall by 0.07 dB.
 
 **The transistors' two-tone IM3 is worse than the model's at 20 MHz tone spacing.**
-The model gives -45.6, -47.2 and -43.1 dBc at tt, ss_cold and ff_hot for the polar two-tone envelope at half of full scale. The whole macro was run once at tt with the same envelope (``make two-tone``, bench ``two_tone``: the envelope A abs(cos(pi df t)) and the LO inverted wherever cos(pi df t) is negative, two envelope periods after 30 ns of settling, on the extracted core and the netlists of the first model commit). With df = 20 MHz it gave -33.3 dBc at the lower product and -42.4 dBc at the upper one. Repeated with the V/I sources' bias filter in place, ``make two-tone`` gave -33.3 and -42.3 dBc. A scratch run of the same deck with df = 5 MHz and one envelope period of 400 ns gave -40.9 and -44.6 dBc. The products fall as the spacing narrows and are unequal on the two sides, which a static transfer cannot give, so the difference is the memory of the envelope path (the 200 ohm source into the V/I pair and the arrays' gate capacitance) against the LO's phase flips, which the model leaves out by design. It still meets -30 dBc at 20 MHz, four times the spacing at which it came within 5 dB of the model. The 20 MHz transistor run took 234 s and the 5 MHz one 412 s of CPU time. The model's two-tone evaluation takes 1.4 ms and its whole evaluation from the characterisation files 0.15 s, so it is over 10^5 times faster than the transistor run once the blocks are characterised; the whole ``model`` bench, characterisation and the macro's comparison transient included, takes about 2.5 minutes a corner.
+The model gives -45.6, -47.2 and -43.1 dBc at tt, ss_cold and ff_hot for the polar two-tone envelope at half of full scale. The whole macro was run once at tt with the same envelope (``make two-tone``, bench ``two_tone``: the envelope A abs(cos(pi df t)) and the LO inverted wherever cos(pi df t) is negative, two envelope periods after 30 ns of settling, on the extracted core and the netlists of the first model commit). With df = 20 MHz it gave -33.3 dBc at the lower product and -42.4 dBc at the upper one. Repeated with the V/I sources' bias filter in place, ``make two-tone`` gave -33.3 and -42.3 dBc. A scratch run of the same deck with df = 5 MHz and one envelope period of 400 ns gave -40.9 and -44.6 dBc. The products fall as the spacing narrows and are unequal on the two sides, which a static transfer cannot give, so the difference is the memory of the envelope path (the 200 ohm source into the V/I pair and the arrays' gate capacitance) against the LO's phase flips, which the model leaves out by design. It still meets -30 dBc at 20 MHz, four times the spacing at which it came within 5 dB of the model. The envelope path's memory is now in the model and the circuit has more margin (see Envelope path below). The 20 MHz transistor run took 234 s and the 5 MHz one 412 s of CPU time. The model's two-tone evaluation takes 1.4 ms and its whole evaluation from the characterisation files 0.15 s, so it is over 10^5 times faster than the transistor run once the blocks are characterised; the whole ``model`` bench, characterisation and the macro's comparison transient included, takes about 2.5 minutes a corner.
 
 **Halving the V/I's degeneration does not break the IM3 row.**
 A degeneration resistor drawn at half its value moves the model's IM3 at tt from -45.6 to -38.1 dBc (transfer sweep alone), still inside -30 dBc, and the transistors move with the model, so it cannot serve as the planted fault of the model. A V/I source drawn with 8 fingers instead of 10 leaves a current difference at zero envelope that the LO's phase flips turn into a square wave, and gives -24.6 dBc at tt. That is the planted fault aimed at the model.
+
+Envelope path
+-------------
+
+**The two-tone products came from the envelope path's own response.**
+The whole macro under the polar two-tone at tt gave -33.3 dBc at the lower product and -42.3 dBc at the upper with tones 20 MHz apart, while the static model gave -45.6 dBc on both sides (see Model above). An AC run from the envelope inputs to the arrays' differential output current, through the quad's sources with the quad held in one state (code 7, zero envelope, extracted core), fits one pole and a delay within 1% up to 200 MHz: 111 MHz and 0.14 ns at tt, 122 MHz and 0.13 ns at ss_cold, 98 MHz and 0.15 ns at ff_hot, which is 1.59, 1.45 and 1.80 ns of group delay at 10 MHz. The LO path's delay from the LO source to the quad gates is 79, 81 and 75 ps (held-level run of the LO buffer driving the core, segment 32). The pole sits at the array diodes. The V/I's own output current is flat with 88 ps of delay, the mirror outputs and the quad's sources follow the diode voltage without loss up to 200 MHz, and each diode node has 330 ohm of 1/gm (4 units at 0.64 mA) against 4.4 pF, most of it the gates of the 127 mirror units of 16/1 um. The pole moves with the envelope level, to 101 MHz at half of full scale at tt, because the diodes' currents move apart.
+
+**Advancing the envelope and widening the diodes' bandwidth each lowered the products.**
+Two scratch runs of the 20 MHz two-tone at tt confirmed the cause. With the envelope advanced by 1.45 ns against the LO's phase flips, the products fell from -33.3 and -42.3 dBc to -37.0 and -49.0 dBc. With 3 pF of cap_cmim from each envelope input to the opposite array diode, which supplies the current that charges the mirror gates and widens the path to about 400 MHz at tt, they fell to -38.4 and -47.2 dBc (and to -42.9 and -36.6 dBc, worse side, at ss_cold and ff_hot).
+
+**The feed-forward capacitors would not have survived the fine step.**
+The review of that change (Z1 in the review table) showed that their zero scales with the V/I's transconductance, which the fine step lowers by 5 dB, while the diodes' pole does not, so the path would peak by up to 1.8 at fine 5. They were not built. A capacitor across the degeneration resistor gives a zero at the resistor's own RC instead, which loads neither the envelope inputs nor the diode nodes and which the fine sections can keep by carrying capacitors of the same time constant.
+
+.. list-table:: Worse two-tone product of the whole macro at 20 MHz (dBc, extracted core, scratch runs)
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ss_cold
+     - ff_hot
+   * - none
+     - -33.3
+     - -34.1
+     - -32.9
+   * - 3 pF from each envelope input to the opposite diode (not built)
+     - -38.4
+     - -42.9
+     - -36.6
+   * - 1.94 pF across the degeneration
+     - -39.5
+     - -41.9
+     - -37.4
+   * - 1.63 pF across the degeneration (built)
+     - -37.8
+     - -41.0
+     - -36.3
+
+With 1.94 pF the path peaked by 17% near 110 MHz at ss_cold, where rppd and cap_cmim are both high and the diodes are fast, and the model, whose characterisation holds the quad in one state, overstated that peaking's products by 2.3 dB. 1.63 pF keeps the peaking to 9% and still meets -36 dBc at every corner, so it was built. The envelope path then has a 3 dB bandwidth of 283, 380 and 175 MHz and a group delay at 10 MHz of 0.67, 0.30 and 1.09 ns at tt, ss_cold and ff_hot at zero envelope (model bench), against the LO path's 79, 81 and 75 ps. The delay that remains is stated in the datasheet for the baseband to pre-align.
+
+**A filter measured at zero envelope alone missed the transistors by up to 4.8 dB.**
+With the linear memory cancelled, what is left depends on the envelope's level (Z3 in the review table). The first model, one response at zero envelope ahead of the core's static curve, read -40.3, -37.1 and -40.2 dBc against the macro's -39.5, -41.9 and -37.4 dBc with 1.94 pF. The model now fits the path at envelope levels 0 to 0.6 and weights, at each instant, the responses of the two levels beside the envelope's level. With 1.63 pF it agrees with the macro within 0.25 dB at every corner. A response taken under switching (a transient with eight small envelope tones around zero envelope, read from the carrier's sidebands) matched the AC run within 0.02 in magnitude and about 80 ps in delay, which moved the model's product by under 0.4 dB, so the model keeps the AC run.
 
 Sequencer layout
 ----------------

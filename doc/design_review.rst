@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan against the specification added two cases (S1 and S2). The first whole circuit was then reviewed from its netlists, benches and a clean sign-off run (V1 to V6), and the changes made for that review were reviewed as a changed plan before they were built (W1 to W7, and W8 to W11 for a second change). A filter on the V/I sources' gate bias, added to lower the output noise, was reviewed as a changed plan before it was built (X1 and X2). Each finding is listed with the case that fails, its severity, the fix that the design carries and the test or run that covers it. Where the cover is not built yet, the table says so.
+The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan against the specification added two cases (S1 and S2). The first whole circuit was then reviewed from its netlists, benches and a clean sign-off run (V1 to V6), and the changes made for that review were reviewed as a changed plan before they were built (W1 to W7, and W8 to W11 for a second change). A filter on the V/I sources' gate bias, added to lower the output noise, was reviewed as a changed plan before it was built (X1 and X2). The plan for the work after the specification was reviewed from the landed design (Y1 to Y7, of which Y1 to Y3 and Y7 belong to the fine step, which is not built yet), and the change to the envelope path was reviewed as a changed plan before it was built (Z1 to Z3). Each finding is listed with the case that fails, its severity, the fix that the design carries and the test or run that covers it. Where the cover is not built yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,33 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - Minor
      - The noise bench adds the bands 20 MHz either side of 2, 4 and 6 times the carrier with the weight of the harmonic that moves each; they add about -165 dBm/Hz.
      - ``noise`` at every corner (stretch row noise).
+   * - Y4
+     - A model of delays and static curves cannot give the transistors' two-tone products. The macro under the polar two-tone at tt gave -33.3 dBc at the lower product and -42.3 dBc at the upper with tones 20 MHz apart, where the static model gave -45.6 dBc on both sides. A probe of that run placed the memory in the envelope path itself, not in the bias nodes.
+     - Serious
+     - The envelope path's response was measured (a single pole at the array diodes, 98 to 122 MHz over the corners, 1.45 to 1.8 ns of group delay against 80 ps for the LO path) and the model now carries it at several envelope levels ahead of the core's static AM-AM and AM-PM, each part from a block run at the same corner. A capacitor across the V/I's degeneration puts a zero near the diodes' pole, and the transistors' worse product at 20 MHz fell to -37.8, -41.0 and -36.3 dBc at tt, ss_cold and ff_hot (see the design notes).
+     - Row im3 (worst of 2, 5 and 20 MHz on the model) and row im3_agree (model less the macro's own two-tone at 20 MHz, within 2 dB at every corner, bench two_tone_agree). The planted fault that drops the model's AM-PM is caught by im3_agree.
+   * - Y5
+     - Mismatch: a carrier left at zero envelope turns over at every phase flip and adds about 0.85 L to each product for a leak L relative to full scale, so the worst loft sample (-38.8 dBc) on -33.3 dBc in the worst phase reaches -30.1 dBc, and a looser loft budget would pass it.
+     - Serious
+     - The model takes each sample's leak from the macro at zero envelope and full envelope in one deck, and prints im3_mismatch_dbc with that leak in its worst phase. The loft budget stays at -38.8 dBc or better at tt.
+     - Row im3_mismatch (ten fixed-seed samples at tt, at most -30 dBc), rows lo_feedthrough and lo_feedthrough_corners, and ``make two-tone-mismatch``, which runs the macro's two-tone under the same ten samples beside the model.
+   * - Y6
+     - The transistor two-tone at every corner adds run time, and a planted IM3 fault that reruns the model bench would rerun it too.
+     - Minor
+     - The transistor two-tone runs in its own bench, two_tone_agree, which the planted V/I fault (row im3) does not rerun. A mismatch sample of the model bench characterises only the envelope path and the macro's leak.
+     - The CPU and wall time of every whole sign-off run in the design notes.
+   * - Z1
+     - The first proposal fed the envelope forward through 3 pF of cap_cmim from each envelope input to the opposite array diode. Its zero scales with the V/I's transconductance and not with the diodes' pole, so the fine step, which lowers the transconductance by 5 dB, would over-compensate it: at fine 5 and ss_cold the path peaks by 1.8 and the worse product reaches about -29 dBc (worked on a half-circuit model of the plan).
+     - Serious
+     - Not built. A capacitor across the degeneration resistor puts the zero at the resistor's own RC, which the fine sections can keep by carrying capacitors of the same time constant, and it loads neither the envelope inputs nor the diode nodes. It was sized at 1.63 pF after runs at 1.94 pF peaked by 17% at ss_cold.
+     - ``make two-tone`` and the design notes' runs of the envelope path at every corner; the fine step's own rows when it is built.
+   * - Z2
+     - The plan's sizing rule for a feed-forward capacitor left out the capacitor's own load on the diode node and the half swing that each capacitor sees, so it undersized the capacitor by 1.7 to 3.3 times.
+     - Minor
+     - No rule of that kind stands, because the feed-forward capacitors were not built. The degeneration capacitor was sized from runs of the envelope path at every corner.
+     - The envelope path's response at every corner in the design notes.
+   * - Z3
+     - With the linear memory cancelled, what is left depends on the envelope's level, because each diode's pole moves with its current (0.33 to 0.93 mA at half of full scale), and a filter measured at zero envelope alone reads 2.4 to 3.5 dB kinder than the circuit.
+     - Minor
+     - Confirmed: with the response at zero envelope alone the model missed the macro by up to 4.8 dB. The model now measures the path at envelope levels 0 to 0.6 and weights the responses of the two levels beside the envelope's level at each instant, which agrees with the macro within 0.25 dB at every corner.
+     - Row im3_agree at every corner.

@@ -18,7 +18,7 @@ ODIRA is a polar-transmitter power mixer for IHP SG13G2. It is a double-balanced
 
 | file | cell | content |
 |---|---|---|
-| netlist/odira_vi.sp | odira_vi | source-degenerated HV PMOS pair with rppd (0.96 k), two 0.625 mA HV PMOS sources, m = 0.85 at 1.0 V at tt; the array diodes are clamped in power-down |
+| netlist/odira_vi.sp | odira_vi | source-degenerated HV PMOS pair with rppd (0.96 k) and 1.63 pF of cap_cmim across it, whose zero widens the envelope path to the array diodes, two 0.625 mA HV PMOS sources, m = 0.85 at 1.0 V at tt; the array diodes are clamped in power-down |
 | netlist/odira_core.sp | odira_core | arrays A and B (input diode of 4 units, blocks of 1, 1, 2, 4, 8, 16 and 32 units of 156 uA) with block switches, and the quad in segments of 32, 16, 8 and 8 units |
 | layout/odira_core.py | odira_core | the drawn core: common-centroid arrays with dummies, cross-coupled quad segments, LO gate branches and rf nets of equal length and via count (checked), drains on TopMetal1 |
 | netlist/odira_lobuf.sp | odira_lobuf | LV NMOS pairs on vdd_lo: a 6.3 mA first stage, then one pair for each quad segment (12.9 mA in all, at tt), AC-coupled through 5 pF of cap_cmim a side; input clamp released by lo_en |
@@ -27,7 +27,7 @@ ODIRA is a polar-transmitter power mixer for IHP SG13G2. It is a double-balanced
 | netlist/odira.sp | odira | the macro with nine level shifters and estimated wire loads (cw_*) on the nets between blocks that the drawn core does not carry |
 | rtl/odira_seq.sv | odira_seq | 2-flop synchroniser on en, bias_en, lo_en and core_en with fixed waits, then ready; gain decoded to the blocks |
 | flow/run.sh | odira_seq | the sequencer through the kit's stock OpenROAD flow at 40 MHz, timed at the slow and fast corners with 5% derates |
-| odira/model.py | | the Python model, P = L(f) ((4/pi) eta(c) N(c) G(r))^2 R / 2, with IM3 for a polar two-tone envelope, the coarse steps and a noise estimate, from block runs at each corner (bench/model/) |
+| odira/model.py | | the Python model, P = L(f) ((4/pi) eta(c) N(c) G(r))^2 R / 2, with the coarse steps and a noise estimate, and IM3 for a polar two-tone envelope through the envelope path's response (measured at seven envelope levels), the LO path's delay and the core's static AM-AM and AM-PM, with each mismatch sample's leak from the macro; all from block runs at each corner (bench/model/) |
 
 ## Results
 
@@ -82,4 +82,4 @@ Tests (measurement code, the model, the extraction merge and the sequencer's sel
 
 The chip must take en low and wait for the sequencer to drop bias_en before it removes vdd_lo, because a level shifter that is on keeps its state without vdd_lo. gain must change synchronously with clk, because the sequencer registers it without a synchroniser. At gain code 0 the bias's fast paths stay on while the bias is, which adds about 7.5 mW.
 
-Block benches and sweeps outside the rows are make targets, whose results are recorded in doc/design_notes.rst: `make network`, `make bias`, `make lobuf`, `make powerup`, `make lshift`, `make stress` (device voltages at vdd 3.6 V), `make crossings` (every block at the crossings of the supply and temperature ranges), `make mismatch` (steps and pout over 30 fixed-seed samples at tt), `make model` (the model bench at each corner), `make flow` (the sequencer's layout), `make two-tone` (the whole macro under the model's two-tone envelope at tt) and `make plots` (the datasheet's plots, from the records of `make signoff`). The reference manual is doc/datasheet.rst.
+Block benches and sweeps outside the rows are make targets, whose results are recorded in doc/design_notes.rst: `make network`, `make bias`, `make lobuf`, `make powerup`, `make lshift`, `make stress` (device voltages at vdd 3.6 V), `make crossings` (every block at the crossings of the supply and temperature ranges), `make mismatch` (steps and pout over 30 fixed-seed samples at tt), `make model` (the model bench at each corner), `make flow` (the sequencer's layout), `make two-tone` (the whole macro under the polar two-tone at tt with tones 20 and 5 MHz apart, beside the model), `make two-tone-mismatch` (the 20 MHz two-tone under the ten fixed-seed mismatch samples of the loft row at tt, beside the model's im3_mismatch_dbc) and `make plots` (the datasheet's plots, from the records of `make signoff` and `make two-tone`). The reference manual is doc/datasheet.rst.
