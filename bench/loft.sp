@@ -4,9 +4,10 @@ ODIRA lo feedthrough, zero and full-scale envelope in the same mismatch sample, 
 .param flo=2.44g envd=1.0 code=7 bias_on=1 lo_on=1 lo_start=0
 .include bench/fixture.sp
 .include bench/held.sp
-* one mismatch sample at ss_cold has no operating point at zero envelope without a 1 T shunt on every
-* node; the shunts draw picoamperes and leave the other samples' figures as they were
-.option method=gear reltol=1e-4 klu rshunt=1e12
+* some mismatch samples at ss_cold have no operating point at zero envelope without a shunt on every
+* node, and one still had none with 1 T; 10 G brings every sample of the rows to one, draws under 0.4 nA
+* a node and moves a sample's figure by under 0.001 dB
+.option method=gear reltol=1e-4 klu rshunt=1e10
 
 .control
 set wr_singlescale

@@ -7,12 +7,12 @@ ODIRA two-tone polar envelope at code 7, peak 6 dB below full scale, 2.44 GHz
 
 .include bench/polar.sp
 
-* two envelope periods of 100 ns after 30 ns of settling
+* one envelope period of 100 ns after 30 ns of settling
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 2p 230n 0 10p
+tran 2p 130n 0 10p
 wrdata two_tone.txt v(out)
 .endc
 .end

@@ -398,7 +398,7 @@ def transistor_pout_dbm(path, frequency=CARRIER):
         raise ModelError(f"{path}: {error}") from None
 
 
-def transistor_two_tone(path, spacing=AGREE_SPACING, start=30e-9, periods=2):
+def transistor_two_tone(path, spacing=AGREE_SPACING, start=30e-9, periods=1):
     """Worse IM3 of the macro's own two-tone record, in dBc."""
     time, found = read_record(path, ["v(out)"])
     try:

@@ -18,7 +18,7 @@ ven env_ns 0 pwl(0n 0.8 20n 0.8 20.2n 0.7875 32n 0.7875 32.2n 0.775 44n 0.775 44
 set wr_singlescale
 set wr_vecnames
 save v(env_ps) v(env_ns) i(vamp_p) i(vamp_n) v(lp) v(ln) v(lo_gp32) v(lo_gn32)
-tran 2p 164n 0 4p
+tran 2p 164n 0 10p
 wrdata levels.txt v(env_ps) v(env_ns) i(vamp_p) i(vamp_n) v(lp) v(ln) v(lo_gp32) v(lo_gn32)
 .endc
 .end

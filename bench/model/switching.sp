@@ -39,7 +39,7 @@ foreach code 1 2 3 4 5 6 7
   alterparam force = 0
   reset
   save i(vamp_p) i(vamp_n) v(rf_p) v(rf_n)
-  tran 2p 30n 0 4p
+  tran 2p 30n 0 10p
   wrdata switching_{$code}.txt i(vamp_p) i(vamp_n) v(rf_p) v(rf_n)
   destroy all
 end
