@@ -239,7 +239,7 @@ Code c enables blocks 0 to c-1 of both arrays. The input diode of each array is 
      - 6.1
      - all
 
-N is the arrays' output current difference over their input difference. The measured N and the output power at 2.44 GHz with a full-scale envelope come from the model (``model`` bench, each corner of the eighth sign-off run in the design notes). At codes 1 to 3 the small array currents leave the quad's gate-to-drain coupling a visible share of the tone, so those steps are not 6 dB. The top three steps on transistors are given under electrical characteristics.
+N is the arrays' output current difference over their input difference. The measured N and the output power at 2.44 GHz with a full-scale envelope come from the model (``model`` bench, each corner of the ninth sign-off run in the design notes). At codes 1 to 3 the small array currents leave the quad's gate-to-drain coupling a visible share of the tone, so those steps are not 6 dB. The top three steps on transistors are given under electrical characteristics.
 
 Envelope path
 -------------
@@ -304,10 +304,10 @@ The core's static AM-AM and AM-PM at gain code 7 are taken from the carrier of t
    * - AM-AM at half of full scale
      - 0.50
      - 0.44
-     - 0.40
+     - 0.41
      - dB
    * - AM-PM at half of full scale
-     - -4.1
+     - -4.0
      - -4.2
      - -3.5
      - degrees
@@ -332,15 +332,15 @@ IM3 is given for a polar two-tone envelope with its peak 6 dB below full scale a
      - Unit
      - Source, bench
    * - IM3, tones 2 MHz apart
-     - -41.1
-     - -41.1
-     - -44.1
+     - -41.2
+     - -41.4
+     - -44.6
      - dBc
      - model, model
    * - IM3, tones 5 MHz apart
-     - -40.6
-     - -40.8
-     - -43.0
+     - -40.7
+     - -41.0
+     - -43.5
      - dBc
      - model, model
    * - IM3 of the whole macro, tones 5 MHz apart
@@ -350,9 +350,9 @@ IM3 is given for a polar two-tone envelope with its peak 6 dB below full scale a
      - dBc
      - extracted, two_tone_5mhz (make two-tone)
    * - IM3, tones 20 MHz apart
-     - -38.1
-     - -41.0
-     - -36.6
+     - -38.2
+     - -41.3
+     - -36.8
      - dBc
      - model, model
    * - IM3 of the whole macro, tones 20 MHz apart
@@ -362,19 +362,19 @@ IM3 is given for a polar two-tone envelope with its peak 6 dB below full scale a
      - dBc
      - extracted, two_tone_agree
    * - IM3, worst of 2, 5 and 20 MHz (row im3, at most -30)
-     - -38.1
-     - -40.8
-     - -36.6
+     - -38.2
+     - -41.0
+     - -36.8
      - dBc
      - model, model
    * - Model less the whole macro, tones 20 MHz apart (row im3_agree, -2 to 2)
-     - -0.36
-     - -0.02
-     - -0.25
+     - -0.44
+     - -0.33
+     - -0.47
      - dB
      - model and extracted, two_tone_agree
    * - IM3 with each mismatch sample's zero-envelope carrier, worst of 10 samples (row im3_mismatch, at most -30)
-     - -34.8
+     - -34.9
      -
      -
      - dBc
@@ -421,7 +421,7 @@ A rising en passes the two-flop synchroniser and asserts bias_en. lo_en follows 
    * - output within 1 dB of its final value (row wakeup, at most 300 ns)
      - 200.8
      - 201.2
-     - 206.1
+     - 205.7
      - ns
    * - ready rises
      - 249.2
@@ -431,15 +431,15 @@ A rising en passes the two-flop synchroniser and asserts bias_en. lo_en follows 
    * - ready after the output has settled (row ready_after_settle, at least 0)
      - 48.4
      - 48.0
-     - 43.0
+     - 43.4
      - ns
 
-The edges are taken from the ``top`` bench of the eighth sign-off run in the design notes (whole macro with its sequencer in Icarus through d_cosim, extracted core, code 7, full-scale envelope, 2.44 GHz), with en rising 1 ns after a clock edge so that the synchroniser misses that edge and the wake-up takes its longest. Power-down current is given under electrical characteristics. It is taken 250 and 300 ns after bias_en falls.
+The edges are taken from the ``top`` bench of the ninth sign-off run in the design notes (whole macro with its sequencer in Icarus through d_cosim, extracted core, code 7, full-scale envelope, 2.44 GHz), with en rising 1 ns after a clock edge so that the synchroniser misses that edge and the wake-up takes its longest. Power-down current is given under electrical characteristics. It is taken 250 and 300 ns after bias_en falls.
 
 .. figure:: wakeup.png
    :width: 80%
 
-   Output power over each LO period after en rises, with the sequencer's outputs, at tt, gain code 7, full-scale envelope, 2.44 GHz (extracted core, ``top`` bench of the eighth sign-off run in the design notes).
+   Output power over each LO period after en rises, with the sequencer's outputs, at tt, gain code 7, full-scale envelope, 2.44 GHz (extracted core, ``top`` bench of the ninth sign-off run in the design notes).
 
 Electrical characteristics
 --------------------------
@@ -501,13 +501,19 @@ Gain code 7, full-scale envelope, 2.44 GHz, unless stated. Minimum and maximum a
    * - LO feedthrough at zero envelope, worst of 10 mismatch samples at tt
      -
      -
-     - -38.8
+     - -42.0
+     - dBc
+     - extracted, loft
+   * - LO feedthrough at zero envelope, worst of 10 mismatch samples at ss_cold and ff_hot (-43.3 dBc at ss_cold)
+     -
+     -
+     - -41.1
      - dBc
      - extracted, loft
    * - Model maximum output power less the transistors'
-     - -0.006
-     - 0.000
-     - 0.008
+     - -0.003
+     - 0.001
+     - 0.007
      - dB
      - model and extracted, model
    * - Supply power from vdd and vdd_lo
@@ -524,14 +530,14 @@ Gain code 7, full-scale envelope, 2.44 GHz, unless stated. Minimum and maximum a
      - extracted, pdown
    * - Output noise 20 MHz from the carrier, an estimate from .noise
      - -152.3
-     - -151.8
-     - -151.8
+     - -151.7
+     - -151.7
      - dBm/Hz
      - extracted, noise
    * - Output noise 20 MHz from the carrier, the model's estimate
      - -155.3
-     - -154.0
-     - -154.0
+     - -153.9
+     - -153.9
      - dBm/Hz
      - model
    * - Core drain current fundamental, ideal drive at 0.55 V
@@ -571,16 +577,16 @@ Gain code 7, full-scale envelope, 2.44 GHz, unless stated. Minimum and maximum a
      -
      - layout, flow
 
-Every figure comes from the eighth sign-off run in the design notes. IM3 is given under envelope path. Typical is tt, and minimum and maximum are the lowest and highest of tt, ss_cold and ff_hot, except where the parameter names its conditions. The sequencer's figures come from its routed layout with parasitics (one run, no corners of its own). The noise figures are estimates from .noise with the quad held in one state, because ngspice has no periodic noise analysis.
+Every figure comes from the ninth sign-off run in the design notes. IM3 is given under envelope path. Typical is tt, and minimum and maximum are the lowest and highest of tt, ss_cold and ff_hot, except where the parameter names its conditions. The sequencer's figures come from its routed layout with parasitics (one run, no corners of its own). The noise figures are estimates from .noise with the quad held in one state, because ngspice has no periodic noise analysis.
 
 .. figure:: pout_code.png
    :width: 70%
 
-   Output power against gain code at 2.44 GHz: the model at each corner (lines) and the ``steps`` bench on the extracted core at codes 7 to 4 (points), from the eighth sign-off run in the design notes.
+   Output power against gain code at 2.44 GHz: the model at each corner (lines) and the ``steps`` bench on the extracted core at codes 7 to 4 (points), from the ninth sign-off run in the design notes.
 
 .. figure:: pout_band.png
    :width: 70%
 
-   Output power across the band at code 7: the ``pout`` bench on the extracted core (points) and the model (dashed) at each corner, from the eighth sign-off run in the design notes.
+   Output power across the band at code 7: the ``pout`` bench on the extracted core (points) and the model (dashed) at each corner, from the ninth sign-off run in the design notes.
 
-The plots are made by doc/plots.py from a sign-off run's records and, for the whole macro at 5 MHz, from the records of ``make two-tone`` (``make plots``). The output power and wake-up plots shown were drawn from the records of ``signoff run signoff/odira.toml --release`` on the eighth run's clean clone, whose row figures equal the eighth run's.
+The plots are made by doc/plots.py from a sign-off run's records and, for the whole macro at 5 MHz, from the records of ``make two-tone`` (``make plots``). The plots shown were drawn from the records of the ninth sign-off run in the design notes and of one run of ``make two-tone``.

@@ -361,10 +361,66 @@ The review of that change (Z1 in the review table) showed that their zero scales
      - -41.0
      - -36.3
 
-With 1.94 pF the path peaked by 17% near 110 MHz at ss_cold, where rppd and cap_cmim are both high and the diodes are fast, and the model, whose characterisation holds the quad in one state, overstated that peaking's products by 2.3 dB. 1.63 pF keeps the peaking to 9% and still meets -36 dBc at every corner, so it was built. The envelope path then has a 3 dB bandwidth of 283, 380 and 175 MHz and a group delay at 10 MHz of 0.67, 0.30 and 1.09 ns at tt, ss_cold and ff_hot at zero envelope (model bench), against the LO path's 79, 81 and 75 ps. The delay that remains is stated in the datasheet for the baseband to pre-align.
+With 1.94 pF the path peaked by 17% near 110 MHz at ss_cold, where rppd and cap_cmim are both high and the diodes are fast, and the model, whose characterisation holds the quad in one state, overstated that peaking's products by 2.3 dB. 1.63 pF keeps the peaking to 9% and still meets -36 dBc at every corner, so it was built. The envelope path then has a 3 dB bandwidth of 283, 380 and 175 MHz and a group delay at 10 MHz of 0.67, 0.30 and 1.09 ns at tt, ss_cold and ff_hot at zero envelope (model bench, ninth sign-off run), against the LO path's 79, 81 and 75 ps. The delay that remains is stated in the datasheet for the baseband to pre-align.
 
 **A filter measured at zero envelope alone missed the transistors by up to 4.8 dB.**
-With the linear memory cancelled, what is left depends on the envelope's level (Z3 in the review table). The first model, one response at zero envelope ahead of the core's static curve, read -40.3, -37.1 and -40.2 dBc against the macro's -39.5, -41.9 and -37.4 dBc with 1.94 pF. The model now fits the path at envelope levels 0 to 0.6 and weights, at each instant, the responses of the two levels beside the envelope's level. With 1.63 pF it agrees with the macro within 0.25 dB at every corner. A response taken under switching (a transient with eight small envelope tones around zero envelope, read from the carrier's sidebands) matched the AC run within 0.02 in magnitude and about 80 ps in delay, which moved the model's product by under 0.4 dB, so the model keeps the AC run.
+With the linear memory cancelled, what is left depends on the envelope's level (Z3 in the review table). The first model, one response at zero envelope ahead of the core's static curve, read -40.3, -37.1 and -40.2 dBc against the macro's -39.5, -41.9 and -37.4 dBc with 1.94 pF. The model now fits the path at envelope levels 0 to 0.6 and weights, at each instant, the responses of the two levels beside the envelope's level. With 1.63 pF it agrees with the macro within 0.5 dB at every corner (-0.44, -0.33 and -0.47 dB at tt, ss_cold and ff_hot in the ninth sign-off run, row im3_agree). A response taken under switching (a transient with eight small envelope tones around zero envelope, read from the carrier's sidebands) matched the AC run within 0.02 in magnitude and about 80 ps in delay, which moved the model's product by under 0.4 dB, so the model keeps the AC run.
+
+**The two-tone of the whole macro stays within the model at 5 MHz and under mismatch.**
+``make two-tone`` ran the whole macro at tt with tones 5 MHz apart (one envelope period of 400 ns after 30 ns, extracted core): -41.3 dBc at the lower product and -44.0 dBc at the upper, against the model's -40.7 and -42.3 dBc in the ninth sign-off run, so the model reads 0.6 dB worse there. The 20 MHz two-tone was then run under the ten fixed-seed mismatch samples of the loft rows at tt (``make two-tone-mismatch``, one envelope period). In its first run, before the two-tone decks had their shunt, samples 2 and 3 found no operating point. The table gives the run with the shunt beside the model's figures for the same samples from the ninth sign-off run. The model's leak is the macro's zero-envelope carrier from its own deck, and it equals the loft bench's figure for each sample within 0.2 dB, because both decks instantiate the macro in the same order.
+
+.. list-table:: 20 MHz two-tone at tt under mismatch (dBc)
+   :header-rows: 1
+
+   * - Sample
+     - Zero-envelope carrier (model bench)
+     - im3_mismatch_dbc (model, leak in its worst phase)
+     - Whole macro, worse product
+   * - 1
+     - -42.1
+     - -34.9
+     - -35.6
+   * - 2
+     - -63.5
+     - -37.6
+     - -37.5
+   * - 3
+     - -44.2
+     - -36.0
+     - -35.4
+   * - 4
+     - -52.9
+     - -37.3
+     - -39.3
+   * - 5
+     - -45.2
+     - -36.4
+     - -38.8
+   * - 6
+     - -48.6
+     - -36.0
+     - -38.9
+   * - 7
+     - -42.6
+     - -35.1
+     - -35.0
+   * - 8
+     - -51.7
+     - -37.3
+     - -38.3
+   * - 9
+     - -49.8
+     - -36.6
+     - -36.3
+   * - 10
+     - -51.3
+     - -37.5
+     - -37.7
+
+The worst sample of the macro is -35.0 dBc, 5 dB inside -30 dBc. The model's figure takes the leak in its worst phase and so lies above the macro's in most samples, but in samples 2, 3, 7 and 9 the macro is 0.1 to 0.6 dB worse, which is within the model's agreement at 20 MHz. In a mismatch sample the model also prints im3_dbc with the carrier that its own held-level deck leaves at zero envelope. That deck draws its mismatch in another device order, so it is another circuit, and the row judges only im3_mismatch_dbc (sample 6 prints -34.2 dBc for im3_dbc, from a held-level leak of -37.8 dBc that the macro does not have).
+
+**The loft bench gave no figure for some samples at the slow and fast corners.**
+Run with the ten fixed seeds at ss_cold and ff_hot, the loft bench printed nothing for three and four samples, because the 0.05 dB rule for two adjacent windows was applied to a zero-envelope tone 50 to 60 dB under the carrier, which drifted by 0.06 to 0.3 dB. The zero-envelope tone is now settled when its two windows agree within 0.05 dB or when the change between them is 70 dB or more under the same sample's full output; the full output keeps the 0.05 dB rule. One sample at ss_cold then had no operating point at zero envelope, and with a 1 T shunt on every node another one still had none (the first try of the ninth sign-off run failed on it). With 10 G every sample of the three loft rows converges, and a sample's figure moves by under 0.001 dB. The ninth sign-off run gives -42.0 dBc at tt, -43.3 dBc at ss_cold and -41.1 dBc at ff_hot as the worst of ten samples (rows lo_feedthrough and lo_feedthrough_corners). The sign-off notes that some loft runs reached their operating point only through ngspice's transient fallback. Note that the capacitor across the V/I's degeneration is a device of its own, so it moved every later device's mismatch draw and the samples are not those of the eighth run, where the worst at tt was -38.8 dBc.
 
 Sequencer layout
 ----------------
@@ -431,5 +487,15 @@ The CPU time of every whole ``signoff run signoff/odira.toml`` is recorded here.
      - 100 min (5981 s user, 37 s system), and 3.7 min for signoff/odira_core.toml
      - 18 min, and 1 min for signoff/odira_core.toml; 20.3 min for the whole .ci/run (104 CPU minutes)
      - SIGNOFF PASS on both configurations, every fault caught, signoff/pending empty; every figure the same as the seventh except model_agree, which moved by under 0.00001 dB
+   * - ninth, first try, ``.ci/run`` on a clean clone with the envelope path in the model and the capacitor across the V/I's degeneration
+     - 273 min (16313 s user, 73 s system)
+     - 46 min, and 1 min for signoff/odira_core.toml; 48.6 min for the whole .ci/run
+     - FAIL on lo_feedthrough_corners: ss_cold sample 2 had no operating point at zero envelope with the 1 T shunt; every other row passed and every fault was caught
+   * - ninth, ``.ci/run`` on a clean clone after the loft bench's shunt went to 10 G, the transistor two-tone to one envelope period and the model's held-level and switching decks to 10 ps steps
+     - 232 min (13848 s user, 62 s system), and 5.0 min for signoff/odira_core.toml
+     - 36 min (spec 26 min, faults 11 min), and 1 min for signoff/odira_core.toml; 39.2 min for the whole .ci/run (238 CPU minutes)
+     - SIGNOFF PASS on both configurations, 24 of 24 rows, every fault caught (5 of 5), signoff/pending empty
+
+The ninth run is over the 30 minutes that CI aims at. The rows added with the envelope path cost about 130 CPU minutes: ten mismatch samples of the model bench (about 4 minutes each), twenty loft samples at ss_cold and ff_hot (about 2 minutes each), the model's and the macro's two-tone at every corner (about 5.5 minutes each) and the planted AM-PM fault, which reruns that bench at every corner. The longest single run is the top bench at ss_cold (8.3 minutes), so a host twice as slow keeps each run under half of its 30-minute time-out, and the whole run would take about 80 minutes there.
 
 Total power at tt (pdc, ``pout``) was 98.4 mW before the LO buffer's change, 98.0 mW after it (schematic with estimated wire loads), and 97.0 mW in the fourth run above, where the output pairs' tails are drawn with 2.5 um fingers like the small segments' and draw 0.85 mA less from vdd_lo.

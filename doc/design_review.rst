@@ -195,5 +195,5 @@ The plan was reviewed before design work by reading and hand calculation, and a 
    * - Z3
      - With the linear memory cancelled, what is left depends on the envelope's level, because each diode's pole moves with its current (0.33 to 0.93 mA at half of full scale), and a filter measured at zero envelope alone reads 2.4 to 3.5 dB kinder than the circuit.
      - Minor
-     - Confirmed: with the response at zero envelope alone the model missed the macro by up to 4.8 dB. The model now measures the path at envelope levels 0 to 0.6 and weights the responses of the two levels beside the envelope's level at each instant, which agrees with the macro within 0.25 dB at every corner.
+     - Confirmed: with the response at zero envelope alone the model missed the macro by up to 4.8 dB (scratch runs with 1.94 pF across the degeneration). The model now measures the path at envelope levels 0 to 0.6 and weights the responses of the two levels beside the envelope's level at each instant, which agrees with the macro within 0.5 dB at every corner.
      - Row im3_agree at every corner.

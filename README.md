@@ -33,38 +33,43 @@ ODIRA is a polar-transmitter power mixer for IHP SG13G2. It is a double-balanced
 
 odira_core is drawn (layout/odira_core.py, doc/odira_core_layout.png) and signed off on its own by signoff/odira_core.toml: DRC with no error, LVS matched, capacitance extraction, and its drain current fundamental at code 7 of 20.8, 21.8 and 19.2 mA at tt, ss_cold and ff_hot against at least 10 mA (SIGNOFF PASS). Every row of signoff/odira.toml whose bench holds the core simulates its extracted netlist (capacitance only, fingers merged into devices), with the other blocks as schematics and estimated wire loads between them.
 
-The figures below are from the eighth sign-off run recorded in doc/design_notes.rst, the whole `.ci/run` on a clean clone with an empty HOME: SIGNOFF PASS on signoff/odira.toml and on signoff/odira_core.toml, with signoff/pending empty. `signoff run signoff/odira.toml --release`, run on the same clean clone after it, ends in SIGNOFF PASS (21 of 21 rows and 3 of 3 planted faults passed), and signoff/odira_core.toml's own run catches the layout fault. The LO feedthrough is the worst of ten fixed-seed mismatch samples at tt, and the power-down current is taken at 105 C at each corner's process and supplies. IM3 and the agreement come from the Python model (bench model), the sequencer's figures from its routed layout, and every other figure from transistors with the drawn core extracted.
+The figures below are from the ninth sign-off run recorded in doc/design_notes.rst, the whole `.ci/run` on a clean clone with an empty HOME: SIGNOFF PASS on signoff/odira.toml (24 of 24 rows, 4 of 4 planted faults caught) and on signoff/odira_core.toml (its layout fault caught), with signoff/pending empty. `signoff run signoff/odira.toml --release` was not run on this version; the eighth run's release run ended in SIGNOFF PASS. The LO feedthrough rows take the worst of ten fixed-seed mismatch samples, and the power-down current is taken at 105 C at each corner's process and supplies. IM3, its mismatch figure and the agreements come from the Python model (bench model, and bench two_tone_agree for the macro's own two-tone), the sequencer's figures from its routed layout, and every other figure from transistors with the drawn core extracted.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | pout_max (dBm, lowest of three frequencies) | at least 3 | 7.62 | 7.92 | 6.08 | pout |
 | pout_hot_low (dBm, 105 C, vdd 3.0 V, vdd_lo 1.08 V) | at least 3 | 4.60 | 4.03 | 4.99 | pout |
 | function_tt, function (dBm after ready) | at least 3 | 7.67 | 7.95 | 6.19 | top |
-| wakeup (ns) | at most 300 | 200.8 | 201.2 | 206.1 | top |
-| ready_after_settle (ns) | at least 0 | 48.4 | 48.0 | 43.0 | top |
+| wakeup (ns) | at most 300 | 200.8 | 201.2 | 205.7 | top |
+| ready_after_settle (ns) | at least 0 | 48.4 | 48.0 | 43.4 | top |
 | coarse_step_1 (dB) | 5 to 7 | 5.55 | 5.55 | 5.53 | steps |
 | coarse_step_2 (dB) | 5 to 7 | 5.81 | 5.77 | 5.85 | steps |
 | coarse_step_3 (dB) | 5 to 7 | 5.91 | 5.89 | 5.91 | steps |
-| lo_feedthrough (dBc) | at most -30 | -38.8 | | | loft |
-| im3 (dBc, model) | at most -30 | -45.6 | -47.2 | -43.1 | model |
-| model_agree (dB, model less transistors) | -0.5 to 0.5 | 0.000 | 0.008 | -0.006 | model |
+| lo_feedthrough (dBc, ten samples) | at most -30 | -42.0 | | | loft |
+| lo_feedthrough_corners (dBc, ten samples) | at most -30 | | -43.3 | -41.1 | loft |
+| im3 (dBc, model, worst of 2, 5 and 20 MHz) | at most -30 | -38.2 | -41.0 | -36.8 | model |
+| im3_mismatch (dBc, model, ten samples, leak in its worst phase) | at most -30 | -34.9 | | | model |
+| im3_agree (dB, model less the macro's two-tone at 20 MHz) | -2 to 2 | -0.44 | -0.33 | -0.47 | two_tone_agree |
+| model_agree (dB, model less transistors) | -0.5 to 0.5 | 0.001 | 0.007 | -0.003 | model |
 | pdown (uA at 105 C) | at most 10 | 0.46 | 0.031 | 1.95 | pdown |
 | pdc (mW, tt only) | at most 100 | 97.0 | | | pout |
 | seq_bench, seq_reset (failures, unknown outputs) | 0 | 0, 0 | | | seq |
 | seq_route (violations) | 0 | 0 | | | flow |
 | seq_setup, seq_hold (ns, slow and fast corners, 5% derate) | at least 0 | 7.01, 0.18 | | | flow |
 | flatness (dB, stretch) | at most 0.5 | 0.07 | 0.06 | 0.11 | pout |
-| noise (dBm/Hz, stretch, estimate from .noise) | at most -150 | -151.8 | -152.3 | -151.9 | noise |
+| noise (dBm/Hz, stretch, estimate from .noise) | at most -150 | -151.7 | -152.3 | -151.9 | noise |
 | lshift_cross_rise, fall (ns, vdd 3.6 V, vdd_lo 1.08 V) | at most 5 | 1.63, 0.76 | 1.68, 0.84 | 1.70, 0.73 | lshift |
 
-Output power at code 7 on the schematic and on the extracted core, side by side (dBm, lowest of three frequencies). The schematic figures come from `signoff sim signoff/odira.toml pout --schematic --corner tt,ss_cold,ff_hot`, run before the V/I sources' bias filter was added (which leaves the steady output unchanged), and carry no wiring on the core's nets. The extracted ones come from the CI run above.
+The whole macro's worse two-tone product at 20 MHz is -37.8, -41.0 and -36.3 dBc at tt, ss_cold and ff_hot (bench two_tone_agree, extracted core), against -33.3, -34.1 and -32.9 dBc before the capacitor across the V/I's degeneration. The envelope path's delay against the LO path, which a polar baseband pre-aligns, is in the datasheet.
+
+Output power at code 7 on the schematic and on the extracted core, side by side (dBm, lowest of three frequencies). The schematic figures come from `signoff sim signoff/odira.toml pout --schematic --corner tt,ss_cold,ff_hot`, run before the V/I sources' bias filter was added (which leaves the steady output unchanged), and carry no wiring on the core's nets. The extracted ones come from the CI run above, in which the capacitor across the V/I's degeneration leaves the steady output unchanged.
 
 | case | schematic tt | extracted tt | schematic ss_cold | extracted ss_cold | schematic ff_hot | extracted ff_hot |
 |---|---|---|---|---|---|---|
 | pout_max | 7.60 | 7.62 | 7.86 | 7.92 | 6.13 | 6.08 |
 | pout_hot_low | 4.69 | 4.60 | 4.14 | 4.03 | 5.06 | 4.99 |
 
-The chokes are tuned to the drawn core's drain capacitance, so the schematic, which lacks the core's 124 fF of output wiring, is slightly detuned. The four planted faults are caught: a dropped via in the layout script (LVS of signoff/odira_core.toml), the LO buffer's segment 32 couplers at a tenth (coarse_step_1 at every corner), a V/I source drawn a fifth short (the model's IM3, -24.6 dBc at tt), and lo_en falling with core_en at shutdown (the sequencer's testbench). The model's IM3 has no memory. The whole macro under the same two-tone envelope at tt gives -33.3 dBc at the worse product with tones 20 MHz apart and -40.9 dBc at 5 MHz, as the design notes record. The reference manual with the electrical characteristics is doc/datasheet.rst.
+The chokes are tuned to the drawn core's drain capacitance, so the schematic, which lacks the core's 124 fF of output wiring, is slightly detuned. The five planted faults are caught in the run above: a dropped via in the layout script (LVS of signoff/odira_core.toml), the LO buffer's segment 32 couplers at a tenth (coarse_step_1, 2.3 to 3.2 dB), a V/I source drawn a fifth short (the model's im3, -24.5 to -23.6 dBc), the model keeping only the magnitude of the core's carrier, which drops its AM-PM (im3_agree, -4.6 to -14.7 dB), and lo_en falling with core_en at shutdown (the sequencer's testbench, 16 failures). The reference manual with the electrical characteristics is doc/datasheet.rst.
 
 ## Use
 
