@@ -399,7 +399,7 @@ def transistor_pout_dbm(path, frequency=CARRIER):
 
 
 def transistor_two_tone(path, spacing=AGREE_SPACING, start=30e-9, periods=1):
-    """Worse IM3 of the macro's own two-tone record, in dBc."""
+    """The lower and upper IM3 products of the macro's own two-tone record, in dBc."""
     time, found = read_record(path, ["v(out)"])
     try:
         lines = measure.two_tone_lines(time, found["v(out)"], CARRIER, spacing, start, periods)
