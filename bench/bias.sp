@@ -32,19 +32,33 @@ rb5n cen blk5_ln 100
 rb6 ce blk6_l 100
 rb6n cen blk6_ln 100
 
+* fine 0: every fine enable low
+vfine fine_l 0 0
+vfine_n fine_ln 0 {vdd_lo}
+rf1 fine_l f1_l 100
+rf1n fine_ln f1_ln 100
+rf2 fine_l f2_l 100
+rf2n fine_ln f2_ln 100
+rf3 fine_l f3_l 100
+rf3n fine_ln f3_ln 100
+rf4 fine_l f4_l 100
+rf4n fine_ln f4_ln 100
+rf5 fine_l f5_l 100
+rf5n fine_ln f5_ln 100
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.xbias.vgq) v(xdut.lo_gp32) v(xdut.lo_gn32) v(xdut.lo_gp8b) v(xdut.lo_gn8b) v(out) v(xdut.icm)
+save v(xdut.xbias.vgq) v(xdut.lo_gp32) v(xdut.lo_gn32) v(xdut.lo_gp1b) v(xdut.lo_gn1b) v(out) v(xdut.icm)
 + v(xdut.xlobuf.in2p) v(xdut.xlobuf.in2n) v(xdut.vp) v(xdut.xbias.vpd)
 tran 2p 300n 0 10p
 let cm32 = (v(xdut.lo_gp32)+v(xdut.lo_gn32))/2
-let cm8 = (v(xdut.lo_gp8b)+v(xdut.lo_gn8b))/2
+let cm1 = (v(xdut.lo_gp1b)+v(xdut.lo_gn1b))/2
 meas tran vgq_final avg v(xdut.xbias.vgq) from=280n to=300n
 meas tran cm32_final avg cm32 from=280n to=300n
 meas tran vgq_at_lo find v(xdut.xbias.vgq) at=85n
 meas tran cm32_at_core find cm32 at=135n
-meas tran cm8_at_core find cm8 at=135n
+meas tran cm1_at_core find cm1 at=135n
 
 * lo buffer common mode: no overshoot when its fast replica starts, settled at lo_en and after it
 let in2cm = (v(xdut.xlobuf.in2p)+v(xdut.xlobuf.in2n))/2
@@ -64,6 +78,6 @@ let vp_high_mv = 1000*(vp_high - vpd_final)
 let vp_low_mv = 1000*(vp_low - vpd_final)
 let vp_end_mv = 1000*(vp_end - vpd_final)
 print vp_core_mv vp_high_mv vp_low_mv vp_end_mv
-wrdata bias.txt v(xdut.xbias.vgq) cm32 cm8 v(xdut.icm) in2cm v(xdut.vp) v(xdut.xbias.vpd)
+wrdata bias.txt v(xdut.xbias.vgq) cm32 cm1 v(xdut.icm) in2cm v(xdut.vp) v(xdut.xbias.vpd)
 .endc
 .end

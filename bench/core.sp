@@ -33,11 +33,17 @@ rgp16 lop lo_gp16 20
 rgn16 lon lo_gn16 20
 rgp8a lop lo_gp8a 40
 rgn8a lon lo_gn8a 40
-rgp8b lop lo_gp8b 40
-rgn8b lon lo_gn8b 40
+rgp4 lop lo_gp4 80
+rgn4 lon lo_gn4 80
+rgp2 lop lo_gp2 160
+rgn2 lon lo_gn2 160
+rgp1a lop lo_gp1a 320
+rgn1a lon lo_gn1a 320
+rgp1b lop lo_gp1b 320
+rgn1b lon lo_gn1b 320
 
-xcore ia ib lo_gp32 lo_gn32 lo_gp16 lo_gn16 lo_gp8a lo_gn8a lo_gp8b lo_gn8b
-+ drain_p drain_n blk0 blk1 blk2 blk3 blk4 blk5 blk6 0 odira_core
+xcore ia ib lo_gp32 lo_gn32 lo_gp16 lo_gn16 lo_gp8a lo_gn8a lo_gp4 lo_gn4 lo_gp2 lo_gn2
++ lo_gp1a lo_gn1a lo_gp1b lo_gn1b drain_p drain_n blk0 blk1 blk2 blk3 blk4 blk5 blk6 0 odira_core
 
 * drain ammeters, positive into the drains
 vamp_p rf_p drain_p 0

@@ -24,14 +24,14 @@ iref_in iref_d 0 25u
 xrefd iref_d iref_d vdd_ref vdd_ref sg13_hv_pmos w=4u l=1u ng=1
 xrefo iref iref_d vdd vdd sg13_hv_pmos w=4u l=1u ng=1
 
-* blocks
-xvi env_p env_n ia ib vp bias_en_n vdd 0 odira_vi
-xcore ia ib lo_gp32 lo_gn32 lo_gp16 lo_gn16 lo_gp8a lo_gn8a lo_gp8b lo_gn8b
-+ drain_p drain_n blk0 blk1 blk2 blk3 blk4 blk5 blk6 0 odira_core
-xlobuf lo_p lo_n lo_gp32 lo_gn32 lo_gp16 lo_gn16 lo_gp8a lo_gn8a lo_gp8b lo_gn8b
-+ itail icm lo_en_n bias_en_n vdd_lo 0 odira_lobuf
-xbias iref vp itail icm lo_gp32 lo_gn32 lo_gp16 lo_gn16 lo_gp8a lo_gn8a lo_gp8b lo_gn8b
-+ bias_en bias_en_n lo_en lo_en_n vdd 0 odira_bias
+* blocks, the v/i at fine 0
+xvi env_p env_n ia ib vp bias_en_n 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 odira_vi
+xcore ia ib lo_gp32 lo_gn32 lo_gp16 lo_gn16 lo_gp8a lo_gn8a lo_gp4 lo_gn4 lo_gp2 lo_gn2
++ lo_gp1a lo_gn1a lo_gp1b lo_gn1b drain_p drain_n blk0 blk1 blk2 blk3 blk4 blk5 blk6 0 odira_core
+xlobuf lo_p lo_n lo_gp32 lo_gn32 lo_gp16 lo_gn16 lo_gp8a lo_gn8a lo_gp4 lo_gn4 lo_gp2 lo_gn2
++ lo_gp1a lo_gn1a lo_gp1b lo_gn1b itail icm lo_en_n bias_en_n vdd_lo 0 odira_lobuf
+xbias iref vp itail icm lo_gp32 lo_gn32 lo_gp16 lo_gn16 lo_gp8a lo_gn8a lo_gp4 lo_gn4 lo_gp2 lo_gn2
++ lo_gp1a lo_gn1a lo_gp1b lo_gn1b bias_en bias_en_n lo_en lo_en_n vdd 0 odira_bias
 
 * quad drain ammeters, positive into the drains
 vamp_p rf_p drain_p 0
@@ -80,8 +80,14 @@ rfp16 force_p lo_gp16 {rforce}
 rfn16 force_n lo_gn16 {rforce}
 rfp8a force_p lo_gp8a {rforce}
 rfn8a force_n lo_gn8a {rforce}
-rfp8b force_p lo_gp8b {rforce}
-rfn8b force_n lo_gn8b {rforce}
+rfp4 force_p lo_gp4 {rforce}
+rfn4 force_n lo_gn4 {rforce}
+rfp2 force_p lo_gp2 {rforce}
+rfn2 force_n lo_gn2 {rforce}
+rfp1a force_p lo_gp1a {rforce}
+rfn1a force_n lo_gn1a {rforce}
+rfp1b force_p lo_gp1b {rforce}
+rfn1b force_n lo_gn1b {rforce}
 
 * chokes, balun and 50 ohm port
 xload rf_p rf_n vdd out odira_load cdrain=0.44p

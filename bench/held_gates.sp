@@ -16,12 +16,12 @@ iref_in iref_d 0 25u
 xrefd iref_d iref_d vdd_ref vdd_ref sg13_hv_pmos w=4u l=1u ng=1
 xrefo iref iref_d vdd vdd sg13_hv_pmos w=4u l=1u ng=1
 
-* blocks at code 7, every enable at vdd
-xvi env_p env_n ia ib vp 0 vdd 0 odira_vi
-xcore ia ib gp32 gn32 gp16 gn16 gp8a gn8a gp8b gn8b rf_p rf_n
+* blocks at code 7 and fine 0, every enable at vdd
+xvi env_p env_n ia ib vp 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 odira_vi
+xcore ia ib gp32 gn32 gp16 gn16 gp8a gn8a gp4 gn4 gp2 gn2 gp1a gn1a gp1b gn1b rf_p rf_n
 + vdd vdd vdd vdd vdd vdd vdd 0 odira_core
-xbias iref vp itail icm feed_p32 feed_n32 feed_p16 feed_n16 feed_p8a feed_n8a feed_p8b feed_n8b
-+ vdd 0 vdd 0 vdd 0 odira_bias
+xbias iref vp itail icm feed_p32 feed_n32 feed_p16 feed_n16 feed_p8a feed_n8a feed_p4 feed_n4
++ feed_p2 feed_n2 feed_p1a feed_n1a feed_p1b feed_n1b vdd 0 vdd 0 vdd 0 odira_bias
 
 * estimated wire loads
 cw_vp vp 0 30f
@@ -39,8 +39,14 @@ vgp16 gp16 0 2.3
 vgn16 gn16 0 1.7
 vgp8a gp8a 0 2.3
 vgn8a gn8a 0 1.7
-vgp8b gp8b 0 2.3
-vgn8b gn8b 0 1.7
+vgp4 gp4 0 2.3
+vgn4 gn4 0 1.7
+vgp2 gp2 0 2.3
+vgn2 gn2 0 1.7
+vgp1a gp1a 0 2.3
+vgn1a gn1a 0 1.7
+vgp1b gp1b 0 2.3
+vgn1b gn1b 0 1.7
 
 * drains held at vdd, as by the chokes
 * the short reads the norton current that the resonated load receives, so the drain

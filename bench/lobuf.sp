@@ -12,7 +12,7 @@ ven env_ns 0 {0.8-envd/2}
 set num_threads=1
 
 * reset clears the save list, so it is given again after every reset
-set probes = ( v(xbias.vgq) i(vamp_p) i(vamp_n) v(rf_p) v(rf_n) v(lo_gp32) v(lo_gn32) v(lo_gp16) v(lo_gn16) v(lo_gp8b) v(lo_gn8b) )
+set probes = ( v(xbias.vgq) i(vamp_p) i(vamp_n) v(rf_p) v(rf_n) v(lo_gp32) v(lo_gn32) v(lo_gp16) v(lo_gn16) v(lo_gp4) v(lo_gn4) )
 
 * fundamentals over 40 lo periods from 20 ns, after the output network has settled
 set flo = 2.44e9
@@ -74,7 +74,7 @@ foreach code 7 6
   let phase = 2 * pi * $flo * time
   let probe = 0.2 + 0.37 * cos(phase + 0.7) + 0.05 * sin(2 * phase) + 0.12 * cos(3 * phase + 0.3)
   let gate_big = v(lo_gp$big) - v(lo_gn$big)
-  let gate_small = v(lo_gp8b) - v(lo_gn8b)
+  let gate_small = v(lo_gp4) - v(lo_gn4)
   let drain = i(vamp_p) - i(vamp_n)
   let output = v(rf_p) - v(rf_n)
   let inside = (time ge $tstart) * (time le $tstop)

@@ -1,7 +1,7 @@
 ODIRA lo feedthrough, zero and full-scale envelope in the same mismatch sample, code 7
 .include netlist/odira.sp
 .include bench/load.sp
-.param flo=2.44g envd=1.0 code=7 bias_on=1 lo_on=1 lo_start=0
+.param flo=2.44g envd=1.0 code=7 fine=0 bias_on=1 lo_on=1 lo_start=0
 .include bench/fixture.sp
 .include bench/held.sp
 * some mismatch samples at ss_cold have no operating point at zero envelope without a shunt on every

@@ -39,11 +39,17 @@ let vg_off = vgq - vlo
 alter vgp32 dc = vg_on
 alter vgp16 dc = vg_on
 alter vgp8a dc = vg_on
-alter vgp8b dc = vg_on
+alter vgp4 dc = vg_on
+alter vgp2 dc = vg_on
+alter vgp1a dc = vg_on
+alter vgp1b dc = vg_on
 alter vgn32 dc = vg_off
 alter vgn16 dc = vg_off
 alter vgn8a dc = vg_off
-alter vgn8b dc = vg_off
+alter vgn4 dc = vg_off
+alter vgn2 dc = vg_off
+alter vgn1a dc = vg_off
+alter vgn1b dc = vg_off
 op
 let idrain_p = i(vsense_p)
 let idrain_n = i(vsense_n)

@@ -32,9 +32,23 @@ rb5n cen blk5_ln 100
 rb6 ce blk6_l 100
 rb6n cen blk6_ln 100
 
+* fine 0: every fine enable low
+vfine fine_l 0 0
+vfine_n fine_ln 0 {vdd_lo}
+rf1 fine_l f1_l 100
+rf1n fine_ln f1_ln 100
+rf2 fine_l f2_l 100
+rf2n fine_ln f2_ln 100
+rf3 fine_l f3_l 100
+rf3n fine_ln f3_ln 100
+rf4 fine_l f4_l 100
+rf4n fine_ln f4_ln 100
+rf5 fine_l f5_l 100
+rf5n fine_ln f5_ln 100
+
 .control
 save v(rf_p) v(rf_n) i(vvdd) i(vvdd_lo) v(vdd) v(xdut.vp) v(xdut.itail) v(xdut.icm) v(xdut.xbias.nref) v(xdut.xbias.vgq)
-+ v(xdut.lo_gp32) v(xdut.lo_gn32) v(xdut.lo_gp16) v(xdut.lo_gn16) v(xdut.lo_gp8a) v(xdut.lo_gn8a) v(xdut.lo_gp8b) v(xdut.lo_gn8b)
++ v(xdut.lo_gp32) v(xdut.lo_gn32) v(xdut.lo_gp16) v(xdut.lo_gn16) v(xdut.lo_gp8a) v(xdut.lo_gn8a) v(xdut.lo_gp4) v(xdut.lo_gn4) v(xdut.lo_gp1b) v(xdut.lo_gn1b)
 + v(xdut.bias_en) v(xdut.lo_en) v(xdut.blk6) v(xdut.blk0) v(xdut.ia) v(xdut.ib)
 tran 2p 396n 0 10p
 
@@ -54,13 +68,13 @@ meas tran vgq_end find v(xdut.xbias.vgq) at=395n
 meas tran ia_end find v(xdut.ia) at=395n
 meas tran ib_end find v(xdut.ib) at=395n
 meas tran gate32_max max v(xdut.lo_gp32) from=320n to=395n
-meas tran gate8_max max v(xdut.lo_gp8b) from=320n to=395n
+meas tran gate1_max max v(xdut.lo_gp1b) from=320n to=395n
 meas tran enables_max max v(xdut.bias_en) from=320n to=395n
 meas tran blk_max max v(xdut.blk6) from=320n to=395n
 
 let unclamped = (vdd_end - vp_end gt 0.05) + (itail_end gt 0.05) + (icm_end gt 0.05) + (nref_end gt 0.05)
 let unclamped = unclamped + (ia_end gt 0.05) + (ib_end gt 0.05)
-let unclamped = unclamped + (vgq_end gt 0.05) + (gate32_max gt 0.05) + (gate8_max gt 0.05)
+let unclamped = unclamped + (vgq_end gt 0.05) + (gate32_max gt 0.05) + (gate1_max gt 0.05)
 let unclamped = unclamped + (enables_max gt 0.05) + (blk_max gt 0.05)
 * largest drain-to-gate voltage of segment 32 while the enables fall
 let dg_pp = v(rf_p) - v(xdut.lo_gp32)

@@ -28,6 +28,7 @@ xdut env_p env_n lo_p lo_n rf_p rf_n iref
 + bias_en_l bias_en_ln lo_en_l lo_en_ln
 + blk0_l blk0_ln blk1_l blk1_ln blk2_l blk2_ln blk3_l blk3_ln
 + blk4_l blk4_ln blk5_l blk5_ln blk6_l blk6_ln
++ f1_l f1_ln f2_l f2_ln f3_l f3_ln f4_l f4_ln f5_l f5_ln
 + vdd vdd_lo 0 odira
 
 * chokes, balun and 50 ohm port

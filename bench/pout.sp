@@ -1,7 +1,7 @@
 ODIRA output power and supply power at three frequencies, code 7, full-scale envelope
 .include netlist/odira.sp
 .include bench/load.sp
-.param flo=2.44g envd=1.0 code=7 bias_on=1 lo_on=1 lo_start=0
+.param flo=2.44g envd=1.0 code=7 fine=0 bias_on=1 lo_on=1 lo_start=0
 .include bench/fixture.sp
 .include bench/held.sp
 .option method=gear reltol=1e-4 klu

@@ -38,6 +38,7 @@ xdut env_p env_n lo_p lo_n rf_p rf_n iref
 + bias_en_l bias_en_ln lo_en_l lo_en_ln
 + blk0_l blk0_ln blk1_l blk1_ln blk2_l blk2_ln blk3_l blk3_ln
 + blk4_l blk4_ln blk5_l blk5_ln blk6_l blk6_ln
++ f1_l f1_ln f2_l f2_ln f3_l f3_ln f4_l f4_ln f5_l f5_ln
 + vdd_macro vdd_lo_macro 0 odira
 
 * chokes, balun and 50 ohm port
@@ -65,6 +66,16 @@ xbuf_b5 b5 stim vdd_lo 0 sg13g2_buf_2
 xinv_b5 b5n stim vdd_lo 0 sg13g2_inv_2
 xbuf_b6 b6 stim vdd_lo 0 sg13g2_buf_2
 xinv_b6 b6n stim vdd_lo 0 sg13g2_inv_2
+xbuf_f1 bf1 stim vdd_lo 0 sg13g2_buf_2
+xinv_f1 bf1n stim vdd_lo 0 sg13g2_inv_2
+xbuf_f2 bf2 stim vdd_lo 0 sg13g2_buf_2
+xinv_f2 bf2n stim vdd_lo 0 sg13g2_inv_2
+xbuf_f3 bf3 stim vdd_lo 0 sg13g2_buf_2
+xinv_f3 bf3n stim vdd_lo 0 sg13g2_inv_2
+xbuf_f4 bf4 stim vdd_lo 0 sg13g2_buf_2
+xinv_f4 bf4n stim vdd_lo 0 sg13g2_inv_2
+xbuf_f5 bf5 stim vdd_lo 0 sg13g2_buf_2
+xinv_f5 bf5n stim vdd_lo 0 sg13g2_inv_2
 rbe be bias_en_l 100
 rben ben bias_en_ln 100
 rle le lo_en_l 100
@@ -83,13 +94,23 @@ rb5 b5 blk5_l 100
 rb5n b5n blk5_ln 100
 rb6 b6 blk6_l 100
 rb6n b6n blk6_ln 100
+rf1 bf1 f1_l 100
+rf1n bf1n f1_ln 100
+rf2 bf2 f2_l 100
+rf2n bf2n f2_ln 100
+rf3 bf3 f3_l 100
+rf3n bf3n f3_ln 100
+rf4 bf4 f4_l 100
+rf4n bf4n f4_ln 100
+rf5 bf5 f5_l 100
+rf5n bf5n f5_ln 100
 
 .control
 set num_threads=1
 
 * reset clears the save list, so it is given after every reset
-set probes = ( i(vamp_vdd) i(vamp_vdd_lo) i(vamp_p) i(vamp_n) v(xdut.bias_en) v(xdut.lo_en) v(xdut.blk0) v(xdut.blk1) v(xdut.blk2) v(xdut.blk3) v(xdut.blk4) v(xdut.blk5) v(xdut.blk6) )
-set probes = ( $probes v(xdut.bias_en_n) v(xdut.lo_en_n) v(xdut.blk0_n) v(xdut.blk1_n) v(xdut.blk2_n) v(xdut.blk3_n) v(xdut.blk4_n) v(xdut.blk5_n) v(xdut.blk6_n) )
+set probes = ( i(vamp_vdd) i(vamp_vdd_lo) i(vamp_p) i(vamp_n) v(xdut.bias_en) v(xdut.lo_en) v(xdut.blk0) v(xdut.blk1) v(xdut.blk2) v(xdut.blk3) v(xdut.blk4) v(xdut.blk5) v(xdut.blk6) v(xdut.f1) v(xdut.f2) v(xdut.f3) v(xdut.f4) v(xdut.f5) )
+set probes = ( $probes v(xdut.bias_en_n) v(xdut.lo_en_n) v(xdut.blk0_n) v(xdut.blk1_n) v(xdut.blk2_n) v(xdut.blk3_n) v(xdut.blk4_n) v(xdut.blk5_n) v(xdut.blk6_n) v(xdut.f1_n) v(xdut.f2_n) v(xdut.f3_n) v(xdut.f4_n) v(xdut.f5_n) )
 
 * ramp times, pushed to the netlist
 set tfirst = 1e-9
@@ -151,7 +172,12 @@ foreach order 1 0
   let blk4_peak = vecmax(v(xdut.blk4))
   let blk5_peak = vecmax(v(xdut.blk5))
   let blk6_peak = vecmax(v(xdut.blk6))
-  compose y_peaks values $&bias_en_peak $&lo_en_peak $&blk0_peak $&blk1_peak $&blk2_peak $&blk3_peak $&blk4_peak $&blk5_peak $&blk6_peak
+  let f1_peak = vecmax(v(xdut.f1))
+  let f2_peak = vecmax(v(xdut.f2))
+  let f3_peak = vecmax(v(xdut.f3))
+  let f4_peak = vecmax(v(xdut.f4))
+  let f5_peak = vecmax(v(xdut.f5))
+  compose y_peaks values $&bias_en_peak $&lo_en_peak $&blk0_peak $&blk1_peak $&blk2_peak $&blk3_peak $&blk4_peak $&blk5_peak $&blk6_peak $&f1_peak $&f2_peak $&f3_peak $&f4_peak $&f5_peak
   let bias_en_n_end = v(xdut.bias_en_n)[last]
   let lo_en_n_end = v(xdut.lo_en_n)[last]
   let blk0_n_end = v(xdut.blk0_n)[last]
@@ -161,13 +187,18 @@ foreach order 1 0
   let blk4_n_end = v(xdut.blk4_n)[last]
   let blk5_n_end = v(xdut.blk5_n)[last]
   let blk6_n_end = v(xdut.blk6_n)[last]
-  compose y_n_ends values $&bias_en_n_end $&lo_en_n_end $&blk0_n_end $&blk1_n_end $&blk2_n_end $&blk3_n_end $&blk4_n_end $&blk5_n_end $&blk6_n_end
+  let f1_n_end = v(xdut.f1_n)[last]
+  let f2_n_end = v(xdut.f2_n)[last]
+  let f3_n_end = v(xdut.f3_n)[last]
+  let f4_n_end = v(xdut.f4_n)[last]
+  let f5_n_end = v(xdut.f5_n)[last]
+  compose y_n_ends values $&bias_en_n_end $&lo_en_n_end $&blk0_n_end $&blk1_n_end $&blk2_n_end $&blk3_n_end $&blk4_n_end $&blk5_n_end $&blk6_n_end $&f1_n_end $&f2_n_end $&f3_n_end $&f4_n_end $&f5_n_end
   let shifter_peak = vecmax(y_peaks)
   let shifter_n_low = vecmin(y_n_ends)
 
   let record_end = time[last]
   set complete = 0
-  if (record_end ge $tfinish - 1e-12) and (abs(probe_peak + 0.3) lt 1e-9) and (current_end gt 0) and (current_lo_end gt -1e30) and (current_peak gt -1e30) and (current_largest gt -1e30) and (length(y_peaks) eq 9) and (length(y_n_ends) eq 9)
+  if (record_end ge $tfinish - 1e-12) and (abs(probe_peak + 0.3) lt 1e-9) and (current_end gt 0) and (current_lo_end gt -1e30) and (current_peak gt -1e30) and (current_largest gt -1e30) and (length(y_peaks) eq 14) and (length(y_n_ends) eq 14)
     set complete = 1
     set peak_$case = $&current_peak
     set largest_$case = $&current_largest

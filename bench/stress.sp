@@ -1,7 +1,7 @@
 ODIRA device voltages at code 7, full-scale envelope and 2.44 GHz, over whole LO periods after the output has settled
 .include netlist/odira.sp
 .include bench/load.sp
-.param flo=2.44g envd=1.0 code=7 bias_on=1 lo_on=1 lo_start=0
+.param flo=2.44g envd=1.0 code=7 fine=0 bias_on=1 lo_on=1 lo_start=0
 .include bench/fixture.sp
 .include bench/held.sp
 .option method=gear reltol=1e-4 klu
@@ -11,9 +11,11 @@ set num_threads=1
 
 save v(rf_p) v(rf_n) v(vdd) v(env_p) v(env_n)
 save v(xdut.lo_gp32) v(xdut.lo_gn32) v(xdut.lo_gp16) v(xdut.lo_gn16)
-save v(xdut.lo_gp8a) v(xdut.lo_gn8a) v(xdut.lo_gp8b) v(xdut.lo_gn8b)
+save v(xdut.lo_gp8a) v(xdut.lo_gn8a) v(xdut.lo_gp4) v(xdut.lo_gn4) v(xdut.lo_gp2) v(xdut.lo_gn2)
+save v(xdut.lo_gp1a) v(xdut.lo_gn1a) v(xdut.lo_gp1b) v(xdut.lo_gn1b)
 save v(xdut.xcore.sa32) v(xdut.xcore.sb32) v(xdut.xcore.sa16) v(xdut.xcore.sb16)
-save v(xdut.xcore.sa8a) v(xdut.xcore.sb8a) v(xdut.xcore.sa8b) v(xdut.xcore.sb8b)
+save v(xdut.xcore.sa8a) v(xdut.xcore.sb8a) v(xdut.xcore.sa4) v(xdut.xcore.sb4) v(xdut.xcore.sa2) v(xdut.xcore.sb2)
+save v(xdut.xcore.sa1a) v(xdut.xcore.sb1a) v(xdut.xcore.sa1b) v(xdut.xcore.sb1b)
 save v(xdut.blk6) v(xdut.blk0) v(xdut.xcore.da6) v(xdut.xcore.db6) v(xdut.xcore.da0) v(xdut.xcore.db0)
 save v(xdut.ia) v(xdut.ib) v(xdut.vp) v(xdut.xvi.sp) v(xdut.xvi.sn)
 tran 2p 37n 0 4p
@@ -36,7 +38,7 @@ define larger(first, second) (first + second + abs(first - second)) / 2
 let quad_vds_max = 0
 let quad_vgs_max = 0
 let quad_vgd_max = 0
-foreach segment 32 16 8a 8b
+foreach segment 32 16 8a 4 2 1a 1b
   let gate_p = v(xdut.lo_gp$segment)
   let gate_n = v(xdut.lo_gn$segment)
   let tail_a = v(xdut.xcore.sa$segment)
@@ -50,9 +52,9 @@ foreach segment 32 16 8a 8b
 end
 
 * block switches xsa6, xsb6, xsa0 and xsb0
-let switch_vds_max = larger(larger(peak(v(xdut.xcore.sa32) - v(xdut.xcore.da6)), peak(v(xdut.xcore.sb32) - v(xdut.xcore.db6))), larger(peak(v(xdut.xcore.sa8b) - v(xdut.xcore.da0)), peak(v(xdut.xcore.sb8b) - v(xdut.xcore.db0))))
+let switch_vds_max = larger(larger(peak(v(xdut.xcore.sa32) - v(xdut.xcore.da6)), peak(v(xdut.xcore.sb32) - v(xdut.xcore.db6))), larger(peak(v(xdut.xcore.sa1b) - v(xdut.xcore.da0)), peak(v(xdut.xcore.sb1b) - v(xdut.xcore.db0))))
 let switch_vgs_max = larger(larger(peak(v(xdut.blk6) - v(xdut.xcore.da6)), peak(v(xdut.blk6) - v(xdut.xcore.db6))), larger(peak(v(xdut.blk0) - v(xdut.xcore.da0)), peak(v(xdut.blk0) - v(xdut.xcore.db0))))
-let switch_vgd_max = larger(larger(peak(v(xdut.blk6) - v(xdut.xcore.sa32)), peak(v(xdut.blk6) - v(xdut.xcore.sb32))), larger(peak(v(xdut.blk0) - v(xdut.xcore.sa8b)), peak(v(xdut.blk0) - v(xdut.xcore.sb8b))))
+let switch_vgd_max = larger(larger(peak(v(xdut.blk6) - v(xdut.xcore.sa32)), peak(v(xdut.blk6) - v(xdut.xcore.sb32))), larger(peak(v(xdut.blk0) - v(xdut.xcore.sa1b)), peak(v(xdut.blk0) - v(xdut.xcore.sb1b))))
 
 * mirror outputs xa6 and xb6, sources at ground
 let mirror_vds_max = larger(peak(v(xdut.xcore.da6)), peak(v(xdut.xcore.db6)))

@@ -1,7 +1,7 @@
 ODIRA two-tone polar envelope at code 7, peak 6 dB below full scale, 2.44 GHz
 .include netlist/odira.sp
 .include bench/load.sp
-.param flo=2.44g df=20meg amplitude=0.5 code=7 bias_on=1 lo_on=1
+.param flo=2.44g df=20meg amplitude=0.5 code=7 fine=0 bias_on=1 lo_on=1
 * two mismatch samples at tt have no operating point without a 1 T shunt on every node, which draws picoamperes
 .option method=gear reltol=1e-4 klu rshunt=1e12
 

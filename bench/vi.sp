@@ -18,12 +18,12 @@ iref_in iref_d 0 25u
 xrefd iref_d iref_d vdd_ref vdd_ref sg13_hv_pmos w=4u l=1u ng=1
 xrefo iref iref_d vdd vdd sg13_hv_pmos w=4u l=1u ng=1
 
-* blocks at code 7, every enable at vdd
-xvi env_p env_n vi_a vi_b vp 0 vdd 0 odira_vi
-xcore ia ib gate_p gate_n gate_p gate_n gate_p gate_n gate_p gate_n rf_p rf_n
-+ vdd vdd vdd vdd vdd vdd vdd 0 odira_core
-xbias iref vp itail icm feed_p32 feed_n32 feed_p16 feed_n16 feed_p8a feed_n8a feed_p8b feed_n8b
-+ vdd 0 vdd 0 vdd 0 odira_bias
+* blocks at code 7 and fine 0, every enable at vdd
+xvi env_p env_n vi_a vi_b vp 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 odira_vi
+xcore ia ib gate_p gate_n gate_p gate_n gate_p gate_n gate_p gate_n gate_p gate_n gate_p gate_n gate_p gate_n
++ rf_p rf_n vdd vdd vdd vdd vdd vdd vdd 0 odira_core
+xbias iref vp itail icm feed_p32 feed_n32 feed_p16 feed_n16 feed_p8a feed_n8a feed_p4 feed_n4
++ feed_p2 feed_n2 feed_p1a feed_n1a feed_p1b feed_n1b vdd 0 vdd 0 vdd 0 odira_bias
 
 * v/i output ammeters, positive into the array diodes
 vamp_a vi_a ia 0

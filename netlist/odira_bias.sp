@@ -1,4 +1,5 @@
-.subckt odira_bias iref vp itail icm lo_gp32 lo_gn32 lo_gp16 lo_gn16 lo_gp8a lo_gn8a lo_gp8b lo_gn8b
+.subckt odira_bias iref vp itail icm lo_gp32 lo_gn32 lo_gp16 lo_gn16 lo_gp8a lo_gn8a
++ lo_gp4 lo_gn4 lo_gp2 lo_gn2 lo_gp1a lo_gn1a lo_gp1b lo_gn1b
 + bias_en bias_en_n blk0 blk0_n vdd vss
 
 * reference diode, cut and clamped in power-down
@@ -83,8 +84,14 @@ xri16p vgq lo_gp16 vss rppd w=0.5u l=7.6u                    $ 4 k
 xri16n vgq lo_gn16 vss rppd w=0.5u l=7.6u
 xri8ap vgq lo_gp8a vss rppd w=0.5u l=15.3u                   $ 8 k
 xri8an vgq lo_gn8a vss rppd w=0.5u l=15.3u
-xri8bp vgq lo_gp8b vss rppd w=0.5u l=15.3u
-xri8bn vgq lo_gn8b vss rppd w=0.5u l=15.3u
+xri4p vgq lo_gp4 vss rppd w=0.5u l=30.9u                     $ 16 k
+xri4n vgq lo_gn4 vss rppd w=0.5u l=30.9u
+xri2p vgq lo_gp2 vss rppd w=0.5u l=62u                       $ 32 k
+xri2n vgq lo_gn2 vss rppd w=0.5u l=62u
+xri1ap vgq lo_gp1a vss rppd w=0.5u l=124.3u                  $ 64 k
+xri1an vgq lo_gn1a vss rppd w=0.5u l=124.3u
+xri1bp vgq lo_gp1b vss rppd w=0.5u l=124.3u
+xri1bn vgq lo_gn1b vss rppd w=0.5u l=124.3u
 
 * quad gate clamps in power-down, small because they load the gates
 xcgq vgq bias_en_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1
@@ -94,7 +101,13 @@ xc16p lo_gp16 bias_en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xc16n lo_gn16 bias_en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xc8ap lo_gp8a bias_en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 xc8an lo_gn8a bias_en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-xc8bp lo_gp8b bias_en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
-xc8bn lo_gn8b bias_en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xc4p lo_gp4 bias_en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xc4n lo_gn4 bias_en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xc2p lo_gp2 bias_en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xc2n lo_gn2 bias_en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xc1ap lo_gp1a bias_en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xc1an lo_gn1a bias_en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xc1bp lo_gp1b bias_en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+xc1bn lo_gn1b bias_en_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 .ends odira_bias

@@ -1,4 +1,5 @@
-.subckt odira_lobuf lo_p lo_n lo_gp32 lo_gn32 lo_gp16 lo_gn16 lo_gp8a lo_gn8a lo_gp8b lo_gn8b
+.subckt odira_lobuf lo_p lo_n lo_gp32 lo_gn32 lo_gp16 lo_gn16 lo_gp8a lo_gn8a
++ lo_gp4 lo_gn4 lo_gp2 lo_gn2 lo_gp1a lo_gn1a lo_gp1b lo_gn1b
 + itail icm lo_en_n bias_en_n vdd_lo vss
 
 * input coupling and common mode
@@ -43,9 +44,21 @@ xmt2b t2b itail vss vss sg13_lv_nmos w=85u l=0.26u ng=34       $ 3.2 mA
 xm2pc s2n8a in2p t2c vss sg13_lv_nmos w=24u l=0.13u ng=6      $ 0.8 mA a side
 xm2nc s2p8a in2n t2c vss sg13_lv_nmos w=24u l=0.13u ng=6
 xmt2c t2c itail vss vss sg13_lv_nmos w=42.5u l=0.26u ng=17     $ 1.6 mA
-xm2pd s2n8b in2p t2d vss sg13_lv_nmos w=24u l=0.13u ng=6
-xm2nd s2p8b in2n t2d vss sg13_lv_nmos w=24u l=0.13u ng=6
-xmt2d t2d itail vss vss sg13_lv_nmos w=42.5u l=0.26u ng=17
+
+* segment 8b's pair split 4 to 2 to 1 to 1 with its sub-segments, so that each part's drive does not
+* depend on which others conduct
+xm2pd4 s2n4 in2p t2d4 vss sg13_lv_nmos w=12u l=0.13u ng=8     $ 0.4 mA a side
+xm2nd4 s2p4 in2n t2d4 vss sg13_lv_nmos w=12u l=0.13u ng=8
+xmt2d4 t2d4 itail vss vss sg13_lv_nmos w=21.2u l=0.26u ng=8     $ 0.8 mA
+xm2pd2 s2n2 in2p t2d2 vss sg13_lv_nmos w=6u l=0.13u ng=4      $ 0.2 mA a side
+xm2nd2 s2p2 in2n t2d2 vss sg13_lv_nmos w=6u l=0.13u ng=4
+xmt2d2 t2d2 itail vss vss sg13_lv_nmos w=10.6u l=0.26u ng=4     $ 0.4 mA
+xm2pd1a s2n1a in2p t2d1a vss sg13_lv_nmos w=3u l=0.13u ng=2   $ 0.1 mA a side
+xm2nd1a s2p1a in2n t2d1a vss sg13_lv_nmos w=3u l=0.13u ng=2
+xmt2d1a t2d1a itail vss vss sg13_lv_nmos w=5.3u l=0.26u ng=2    $ 0.2 mA
+xm2pd1b s2n1b in2p t2d1b vss sg13_lv_nmos w=3u l=0.13u ng=2
+xm2nd1b s2p1b in2n t2d1b vss sg13_lv_nmos w=3u l=0.13u ng=2
+xmt2d1b t2d1b itail vss vss sg13_lv_nmos w=5.3u l=0.26u ng=2
 
 * stage 2 loads, 0.42 V drop at full switching
 xr2pa1 vdd_lo s2p32 vss rppd w=4u l=3.5u                      $ 240 ohm, two give 120 ohm
@@ -56,8 +69,14 @@ xr2pb vdd_lo s2p16 vss rppd w=4u l=3.5u                       $ 240 ohm
 xr2nb vdd_lo s2n16 vss rppd w=4u l=3.5u
 xr2pc vdd_lo s2p8a vss rppd w=2u l=3.5u                       $ 480 ohm
 xr2nc vdd_lo s2n8a vss rppd w=2u l=3.5u
-xr2pd vdd_lo s2p8b vss rppd w=2u l=3.5u
-xr2nd vdd_lo s2n8b vss rppd w=2u l=3.5u
+xr2pd4 vdd_lo s2p4 vss rppd w=1u l=3.5u                      $ 960 ohm
+xr2nd4 vdd_lo s2n4 vss rppd w=1u l=3.5u
+xr2pd2 vdd_lo s2p2 vss rppd w=0.5u l=3.5u                    $ 1.9 k
+xr2nd2 vdd_lo s2n2 vss rppd w=0.5u l=3.5u
+xr2pd1a vdd_lo s2p1a vss rppd w=0.5u l=7.2u                  $ 3.8 k
+xr2nd1a vdd_lo s2n1a vss rppd w=0.5u l=7.2u
+xr2pd1b vdd_lo s2p1b vss rppd w=0.5u l=7.2u
+xr2nd1b vdd_lo s2n1b vss rppd w=0.5u l=7.2u
 
 * output coupling, 5 pF a side in all, each segment 6.7x its gate capacitance
 xcopa s2p32 lo_gp32 cap_cmim w=41u l=41u                      $ 2.5 pF
@@ -66,7 +85,13 @@ xcopb s2p16 lo_gp16 cap_cmim w=29u l=29u                      $ 1.26 pF
 xconb s2n16 lo_gn16 cap_cmim w=29u l=29u
 xcopc s2p8a lo_gp8a cap_cmim w=20.5u l=20.5u                  $ 0.63 pF
 xconc s2n8a lo_gn8a cap_cmim w=20.5u l=20.5u
-xcopd s2p8b lo_gp8b cap_cmim w=20.5u l=20.5u
-xcond s2n8b lo_gn8b cap_cmim w=20.5u l=20.5u
+xcopd4 s2p4 lo_gp4 cap_cmim w=14.5u l=14.5u                  $ 0.32 pF
+xcond4 s2n4 lo_gn4 cap_cmim w=14.5u l=14.5u
+xcopd2 s2p2 lo_gp2 cap_cmim w=10.25u l=10.25u                $ 0.16 pF
+xcond2 s2n2 lo_gn2 cap_cmim w=10.25u l=10.25u
+xcopd1a s2p1a lo_gp1a cap_cmim w=7.25u l=7.25u               $ 0.08 pF
+xcond1a s2n1a lo_gn1a cap_cmim w=7.25u l=7.25u
+xcopd1b s2p1b lo_gp1b cap_cmim w=7.25u l=7.25u
+xcond1b s2n1b lo_gn1b cap_cmim w=7.25u l=7.25u
 
 .ends odira_lobuf

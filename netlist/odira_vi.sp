@@ -1,4 +1,4 @@
-.subckt odira_vi env_p env_n ia ib vp bias_en_n vdd vss
+.subckt odira_vi env_p env_n ia ib vp bias_en_n f1 f1_n f2 f2_n f3 f3_n f4 f4_n f5 f5_n vdd vss
 
 * current sources, 12.5x the bias diode
 xsp sp vp vdd vdd sg13_hv_pmos w=100u l=1u ng=10          $ 0.625 mA at 0.5 V overdrive; long for matching
@@ -7,8 +7,72 @@ xsn sn vp vdd vdd sg13_hv_pmos w=100u l=1u ng=10
 * degenerated pair, wells tied to sources
 xpa ia env_n sn sn sg13_hv_pmos w=120u l=0.5u ng=12       $ 0.3 V overdrive at 0.625 mA, 2/gm near 0.5 k
 xpb ib env_p sp sp sg13_hv_pmos w=120u l=0.5u ng=12
-xrd sp sn vss rppd w=2u l=7.2u                            $ 0.96 k; with 2/gm gives m = 0.85 at 1.0 V
-xcd sp sn cap_cmim w=33u l=33u                            $ 1.63 pF; with xrd a zero near the array diodes' pole; larger, the path peaks at ss_cold
+
+* fixed degeneration; with the switches' 40 ohm gives m = 0.85 at 1.0 V
+xrd x sn vss rppd w=2u l=6.77u                            $ 0.91 k, 0.96 k less the five switches at tt
+xcd x sn cap_cmim w=33.8u l=33.8u                         $ 1.71 pF, the zero of 0.96 k and 1.63 pF; larger, the path peaks at ss_cold
+
+* fine sections on the side of sp, which sits higher with a positive envelope, so the switches see the most
+* gate drive; each is a count of one 57.6 ohm unit (a half is two units in parallel), sized on the v/i's
+* dc sweep for about 1 dB a count, because the pair's 2/gm does not track rppd
+* section 1, 4.5 units
+xu1a sp u1a vss rppd w=4u l=0.62u
+xu1b u1a u1b vss rppd w=4u l=0.62u
+xu1c u1b u1c vss rppd w=4u l=0.62u
+xu1d u1c u1d vss rppd w=4u l=0.62u
+xu1h u1d n1 vss rppd w=4u l=0.62u m=2
+
+* section 2, 4.75 units
+xu2a n1 u2a vss rppd w=4u l=0.62u
+xu2b u2a u2b vss rppd w=4u l=0.62u
+xu2c u2b u2c vss rppd w=4u l=0.62u
+xu2d u2c u2d vss rppd w=4u l=0.62u
+xu2h u2d u2q vss rppd w=4u l=0.62u m=2
+xu2q u2q n2 vss rppd w=4u l=0.62u m=4
+
+* section 3, 5 units
+xu3a n2 u3a vss rppd w=4u l=0.62u
+xu3b u3a u3b vss rppd w=4u l=0.62u
+xu3c u3b u3c vss rppd w=4u l=0.62u
+xu3d u3c u3d vss rppd w=4u l=0.62u
+xu3e u3d n3 vss rppd w=4u l=0.62u
+
+* section 4, 5.5 units
+xu4a n3 u4a vss rppd w=4u l=0.62u
+xu4b u4a u4b vss rppd w=4u l=0.62u
+xu4c u4b u4c vss rppd w=4u l=0.62u
+xu4d u4c u4d vss rppd w=4u l=0.62u
+xu4e u4d u4e vss rppd w=4u l=0.62u
+xu4h u4e n4 vss rppd w=4u l=0.62u m=2
+
+* section 5, 6 units
+xu5a n4 u5a vss rppd w=4u l=0.62u
+xu5b u5a u5b vss rppd w=4u l=0.62u
+xu5c u5b u5c vss rppd w=4u l=0.62u
+xu5d u5c u5d vss rppd w=4u l=0.62u
+xu5e u5d u5e vss rppd w=4u l=0.62u
+xu5f u5e x vss rppd w=4u l=0.62u
+
+* section switches, on while their enable is low; all of one size, 12 ohm at ss, 105 C, vdd 3.0 V, which is
+* 5% of the smallest section, and 8 ohm at tt
+xs1 n1 f1 sp sp sg13_hv_pmos w=840u l=0.4u ng=84
+xs2 n2 f2 n1 n1 sg13_hv_pmos w=840u l=0.4u ng=84
+xs3 n3 f3 n2 n2 sg13_hv_pmos w=840u l=0.4u ng=84
+xs4 n4 f4 n3 n3 sg13_hv_pmos w=840u l=0.4u ng=84
+xs5 x f5 n4 n4 sg13_hv_pmos w=840u l=0.4u ng=84
+
+* shorted dummies of half a switch on each side, on the complementary enable, take back the channel
+* charge that a switch leaves on its section's ends as it opens, which the arrays would multiply sixteen times
+xd1a sp f1_n sp sp sg13_hv_pmos w=420u l=0.4u ng=42
+xd1b n1 f1_n n1 n1 sg13_hv_pmos w=420u l=0.4u ng=42
+xd2a n1 f2_n n1 n1 sg13_hv_pmos w=420u l=0.4u ng=42
+xd2b n2 f2_n n2 n2 sg13_hv_pmos w=420u l=0.4u ng=42
+xd3a n2 f3_n n2 n2 sg13_hv_pmos w=420u l=0.4u ng=42
+xd3b n3 f3_n n3 n3 sg13_hv_pmos w=420u l=0.4u ng=42
+xd4a n3 f4_n n3 n3 sg13_hv_pmos w=420u l=0.4u ng=42
+xd4b n4 f4_n n4 n4 sg13_hv_pmos w=420u l=0.4u ng=42
+xd5a n4 f5_n n4 n4 sg13_hv_pmos w=420u l=0.4u ng=42
+xd5b x f5_n x x sg13_hv_pmos w=420u l=0.4u ng=42
 
 * array diodes to vss in power-down; left free, they fall on leakage for several hundred ns
 xcia ia bias_en_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1

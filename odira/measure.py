@@ -243,9 +243,11 @@ def run_pout(options):
 
 
 def run_steps(options):
-    expect(options, 4)
+    """The fall in power from each record to the next, in the order given."""
+    if len(options.files) < 2:
+        raise MeasureError(f"at least 2 files needed, {len(options.files)} given")
     power = [settled_power_of(options, name) for name in options.files]
-    return {f"step{index + 1}_db": power[index] - power[index + 1] for index in range(3)}
+    return {f"step{index + 1}_db": power[index] - power[index + 1] for index in range(len(power) - 1)}
 
 
 def run_loft(options):
@@ -309,7 +311,7 @@ def parser():
     pout.set_defaults(run=run_pout)
 
     steps = commands.add_parser("steps")
-    tone_options(steps, ["steps_7.txt", "steps_6.txt", "steps_5.txt", "steps_4.txt"], periods=20)
+    tone_options(steps, [f"steps_{code}.txt" for code in range(7, 0, -1)], periods=20)
     steps.set_defaults(run=run_steps)
 
     loft = commands.add_parser("loft")

@@ -5,10 +5,12 @@ module odira_seq (
     input  logic       rst_n,
     input  logic       en,
     input  logic [2:0] gain,
+    input  logic [2:0] fine,
     output logic       bias_en,
     output logic       lo_en,
     output logic       core_en,
     output logic [6:0] blk,
+    output logic [5:1] f,
     output logic       ready
 );
 
@@ -19,6 +21,7 @@ module odira_seq (
 
     typedef enum logic [2:0] {
         OFF,
+        FINE,
         BIAS,
         LO,
         CORE,
@@ -29,6 +32,7 @@ module odira_seq (
     logic       en_meta;
     logic       en_sync;
     logic [2:0] gain_q;
+    logic [2:0] fine_q;
     state_t     state;
     state_t     state_next;
     logic [1:0] count;
@@ -55,7 +59,15 @@ module odira_seq (
             OFF: begin
                 count_next = '0;
                 if (en_sync)
+                    state_next = FINE;
+            end
+            // the fine enables lead bias_en by a cycle, so the v/i starts on its final degeneration
+            FINE: begin
+                count_next = '0;
+                if (en_sync)
                     state_next = BIAS;
+                else
+                    state_next = OFF;
             end
             BIAS:
                 if (count == 2'(BIAS_CYCLES - 1)) begin
@@ -86,7 +98,7 @@ module odira_seq (
         endcase
 
         // a shutdown, once started, always runs to the end
-        if (!en_sync && state != OFF && state != DOWN) begin
+        if (!en_sync && state != OFF && state != FINE && state != DOWN) begin
             state_next = DOWN;
             count_next = '0;
         end
@@ -101,23 +113,30 @@ module odira_seq (
             state   <= OFF;
             count   <= '0;
             gain_q  <= '0;
+            fine_q  <= '0;
             bias_en <= 1'b0;
             lo_en   <= 1'b0;
             core_en <= 1'b0;
             blk     <= '0;
+            f       <= '0;
             ready   <= 1'b0;
         end else begin
             state  <= state_next;
             count  <= count_next;
             gain_q <= gain;
+            fine_q <= fine;
 
-            bias_en <= state_next != OFF;
+            bias_en <= state_next != OFF && state_next != FINE;
             lo_en   <= lo_next || (state_next == DOWN && lo_en);
             core_en <= core_next;
             ready   <= state_next == ON;
 
             for (int k = 0; k < 7; k++)
                 blk[k] <= core_next && gain_q > 3'(k);
+
+            // thermometer, so that 6 and 7 give the five sections of 5
+            for (int k = 1; k <= 5; k++)
+                f[k] <= state_next != OFF && fine_q >= 3'(k);
         end
     end
 

@@ -136,14 +136,33 @@ def test_pout_supply_current_of_wrong_sign_fails(folder, capsys):
     assert "wrong sign" in failure(capsys, ["pout", "--supply", "v(vdd)", "i(vvdd)"])
 
 
-@pytest.mark.parametrize("amplitudes, sign", [((1.0, 0.5, 0.25, 0.125), 1), ((0.5, 1.0, 0.25, 0.125), -1)])
+@pytest.mark.parametrize("amplitudes, sign", [((1.0, 0.5, 0.25, 0.125, 0.0625, 0.03125, 0.015625), 1),
+                                              ((0.5, 1.0, 0.25, 0.125, 0.0625, 0.03125, 0.015625), -1)])
 def test_steps_signs(folder, capsys, amplitudes, sign):
-    for code, amplitude in zip((7, 6, 5, 4), amplitudes):
+    for code, amplitude in zip(range(7, 0, -1), amplitudes):
         record(folder / f"steps_{code}.txt", v_out=sine(amplitude))
     found = figures(capsys, ["steps"])
+    assert sorted(found) == [f"step{index}_db" for index in range(1, 7)]
     assert found["step1_db"] == pytest.approx(sign * 6.02, abs=0.01)
     assert found["step2_db"] == pytest.approx((6.02 if sign > 0 else 12.04), abs=0.01)
-    assert found["step3_db"] == pytest.approx(6.02, abs=0.01)
+    for index in range(3, 7):
+        assert found[f"step{index}_db"] == pytest.approx(6.02, abs=0.01)
+
+
+def test_fine_steps_of_one_db(folder, capsys):
+    names = [f"fine_{count}.txt" for count in range(6)]
+    for count, name in enumerate(names):
+        record(folder / name, v_out=sine(10 ** (-count / 20)))
+    found = figures(capsys, ["steps", "--files", *names])
+    assert sorted(found) == [f"step{index}_db" for index in range(1, 6)]
+    for value in found.values():
+        assert value == pytest.approx(1.0, abs=0.01)
+
+
+def test_steps_need_two_records(folder, capsys):
+    record(folder / "steps_7.txt", v_out=sine(1.0))
+    assert "at least 2 files" in failure(capsys, ["steps", "--files", "steps_7.txt"])
+    assert "steps_6.txt" in failure(capsys, ["steps", "--files", "steps_7.txt", "steps_6.txt"])
 
 
 @pytest.mark.parametrize("zero, full, expected", [(0.01, 1.0, -40.0), (1.0, 0.01, 40.0)])

@@ -22,11 +22,17 @@ let vg_off = vgq - 0.3
 alter vgp32 dc = vg_on
 alter vgp16 dc = vg_on
 alter vgp8a dc = vg_on
-alter vgp8b dc = vg_on
+alter vgp4 dc = vg_on
+alter vgp2 dc = vg_on
+alter vgp1a dc = vg_on
+alter vgp1b dc = vg_on
 alter vgn32 dc = vg_off
 alter vgn16 dc = vg_off
 alter vgn8a dc = vg_off
-alter vgn8b dc = vg_off
+alter vgn4 dc = vg_off
+alter vgn2 dc = vg_off
+alter vgn1a dc = vg_off
+alter vgn1b dc = vg_off
 
 noise v(read) vep lin 1 20meg 20meg
 let density = onoise_spectrum

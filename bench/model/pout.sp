@@ -1,7 +1,7 @@
 ODIRA model comparison: the macro's output at code 7, 2.44 GHz, with zero and full-scale envelope
 .include netlist/odira.sp
 .include bench/load.sp
-.param flo=2.44g envd=1.0 code=7 bias_on=1 lo_on=1 lo_start=0
+.param flo=2.44g envd=1.0 code=7 fine=0 bias_on=1 lo_on=1 lo_start=0
 .include bench/fixture.sp
 .include bench/held.sp
 * the whole macro's operating point can fail at ss_cold when the V/I's currents move (a V/I source

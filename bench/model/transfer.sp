@@ -20,11 +20,11 @@ xrefd iref_d iref_d vdd_ref vdd_ref sg13_hv_pmos w=4u l=1u ng=1
 xrefo iref iref_d vdd vdd sg13_hv_pmos w=4u l=1u ng=1
 
 * blocks, bias on and its fast paths off as after the wake-up
-xvi env_p env_n vi_a vi_b vp 0 vdd 0 odira_vi
-xcore ia ib gate_p gate_n gate_p gate_n gate_p gate_n gate_p gate_n rf_p rf_n
-+ blk0 blk1 blk2 blk3 blk4 blk5 blk6 0 odira_core
-xbias iref vp itail icm feed_p32 feed_n32 feed_p16 feed_n16 feed_p8a feed_n8a feed_p8b feed_n8b
-+ vdd 0 vdd 0 vdd 0 odira_bias
+xvi env_p env_n vi_a vi_b vp 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 odira_vi
+xcore ia ib gate_p gate_n gate_p gate_n gate_p gate_n gate_p gate_n gate_p gate_n gate_p gate_n gate_p gate_n
++ rf_p rf_n blk0 blk1 blk2 blk3 blk4 blk5 blk6 0 odira_core
+xbias iref vp itail icm feed_p32 feed_n32 feed_p16 feed_n16 feed_p8a feed_n8a feed_p4 feed_n4
++ feed_p2 feed_n2 feed_p1a feed_n1a feed_p1b feed_n1b vdd 0 vdd 0 vdd 0 odira_bias
 
 * block enables at the gain code
 vblk0 blk0 0 {code>0 ? vdd : 0}
