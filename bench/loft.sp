@@ -4,6 +4,7 @@ ODIRA lo feedthrough, zero and full-scale envelope in the same mismatch sample, 
 .param flo=2.44g envd=1.0 code=7 fine=0 bias_on=1 lo_on=1 lo_start=0
 .include bench/fixture.sp
 .include bench/held.sp
+.include bench/held_fine.sp
 * some mismatch samples at ss_cold have no operating point at zero envelope without a shunt on every
 * node, and one still had none with 1 T; 10 G brings every sample of the rows to one, draws under 0.4 nA
 * a node and moves a sample's figure by under 0.001 dB

@@ -36,3 +36,4 @@ xload rf_p rf_n vdd out odira_load cdrain=0.44p
 rport out 0 50
 
 .include bench/held.sp
+.include bench/held_fine.sp

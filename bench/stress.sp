@@ -4,6 +4,7 @@ ODIRA device voltages at code 7, full-scale envelope and 2.44 GHz, over whole LO
 .param flo=2.44g envd=1.0 code=7 fine=0 bias_on=1 lo_on=1 lo_start=0
 .include bench/fixture.sp
 .include bench/held.sp
+.include bench/held_fine.sp
 .option method=gear reltol=1e-4 klu
 
 .control

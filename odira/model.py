@@ -14,6 +14,8 @@ from odira import measure
 LOAD = 200.0
 FULL_SCALE = 1.0
 CODES = tuple(range(1, 8))
+FINES = tuple(range(6))
+COARSE_DB = 6
 CARRIER = 2.44e9
 OFFSET = 20e6
 PORT = 50.0
@@ -146,6 +148,22 @@ def worst(figures):
     if not figures:
         raise ModelError("no figure to judge")
     return max(figures, key=figures.get)
+
+
+def ladder(powers):
+    """The power ladder as (code, fine, dBm), from code 7 fine 0 down, in the order of the level
+    6 (7 - code) + fine dB under the maximum."""
+    if not powers:
+        raise ModelError("no level in the ladder")
+    return sorted(((code, fine, power) for (code, fine), power in powers.items()),
+                  key=lambda level: COARSE_DB * (max(CODES) - level[0]) + level[1])
+
+
+def ladder_steps(levels):
+    """The fall in power from each level of the ladder to the next."""
+    if len(levels) < 2:
+        raise ModelError(f"{len(levels)} levels in the ladder, at least 2 needed")
+    return [upper[2] - lower[2] for upper, lower in zip(levels, levels[1:])]
 
 
 def worst_step_error(steps_db, nominal_db=6.0):
@@ -472,16 +490,18 @@ def mismatch_figures(folder):
 
 def evaluate(folder):
     folder = Path(folder)
-    gain = gain_curve(folder / "gain.txt")
+    gains = {fine: gain_curve(folder / f"gain_{fine}.txt") for fine in FINES}
     mirror = mirror_gains(folder / "mirror.txt")
     efficiency = efficiencies(folder)
     loss = losses(folder / "loss.txt")
 
-    def power_dbm(code, envelope=1.0, frequency=CARRIER):
-        return float(dbm(output_power(gain(envelope), mirror[code], efficiency[code], loss(frequency))))
+    def power_dbm(code, fine=0, envelope=1.0, frequency=CARRIER):
+        return float(dbm(output_power(gains[fine](envelope), mirror[code], efficiency[code], loss(frequency))))
 
     pmax = power_dbm(7)
-    steps = [power_dbm(code) - power_dbm(code - 1) for code in (7, 6, 5)]
+    steps = [power_dbm(code) - power_dbm(code - 1) for code in CODES[:0:-1]]
+    levels = ladder({(code, fine): power_dbm(code, fine) for code in CODES for fine in FINES})
+    rungs = ladder_steps(levels)
     band = [power_dbm(7, frequency=frequency) for frequency in (2.40e9, 2.44e9, 2.48e9)]
     baseband, carrier = noise_densities(folder / "noise.txt")
     noise = folded_noise_mw_hz(baseband, carrier, efficiency[7], loss(CARRIER + OFFSET))
@@ -495,16 +515,23 @@ def evaluate(folder):
         "flat_model_db": max(band) - min(band),
         "worst_step_model_db": worst_step_error(steps),
         "noise_estimate_dbm_hz": 10 * np.log10(noise),
+        "ladder_min_db": min(rungs),
+        "ladder_max_db": max(rungs),
     })
     for index, step in enumerate(steps, 1):
         figures[f"step{index}_model_db"] = step
+    for fine in FINES[1:]:
+        figures[f"fine_step{fine}_model_db"] = power_dbm(7, fine - 1) - power_dbm(7, fine)
+    for code, fine, power in levels:
+        figures[f"ladder_c{code}_f{fine}_dbm"] = power
     for frequency, power in zip(("2p40", "2p44", "2p48"), band):
         figures[f"pout_{frequency}_model_dbm"] = power
     for code in CODES:
         figures[f"pout_c{code}_model_dbm"] = power_dbm(code)
         figures[f"mirror_c{code}"] = mirror[code]
         figures[f"eta_c{code}"] = efficiency[code]
-    figures["g_full_ma"] = 1e3 * float(gain(1.0))
+    for fine in FINES:
+        figures[f"g_full_f{fine}_ma"] = 1e3 * float(gains[fine](1.0))
     figures["loss_2p44_db"] = loss(CARRIER)
     return figures
 

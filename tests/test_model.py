@@ -96,6 +96,48 @@ def test_worst_step_in_either_order():
         model.worst_step_error([])
 
 
+
+# the power ladder
+
+def ideal_powers(fine_db=1.0, coarse_db=6.0):
+    return {(code, fine): 7.0 - coarse_db * (7 - code) - fine_db * fine for code in range(1, 8) for fine in range(6)}
+
+
+def test_ladder_runs_from_code_7_fine_0_down_in_order():
+    powers = ideal_powers()
+    shuffled = dict(sorted(powers.items(), key=lambda item: (item[0][1], -item[0][0])))
+    levels = model.ladder(shuffled)
+    assert len(levels) == 42
+    assert levels[0] == (7, 0, 7.0) and levels[-1] == (1, 5, -34.0)
+    assert [level[:2] for level in levels[5:8]] == [(7, 5), (6, 0), (6, 1)]
+    assert model.ladder_steps(levels) == pytest.approx([1.0] * 41)
+
+
+def test_ladder_finds_a_fold_and_its_largest_step_in_either_place():
+    # coarse steps of 4.6 dB under a 5 dB fine range fold the ladder back at every code
+    steps = model.ladder_steps(model.ladder(ideal_powers(coarse_db=4.6)))
+    assert min(steps) == pytest.approx(-0.4) and max(steps) == pytest.approx(1.0)
+    powers = ideal_powers()
+    powers[(7, 0)] += 0.7
+    powers[(1, 5)] -= 0.5
+    steps = model.ladder_steps(model.ladder(powers))
+    assert max(steps) == pytest.approx(1.7) and steps[0] == pytest.approx(1.7)
+    assert steps[-1] == pytest.approx(1.5)
+    powers = ideal_powers()
+    powers[(1, 5)] -= 0.9
+    powers[(6, 3)] += 0.6
+    steps = model.ladder_steps(model.ladder(powers))
+    assert max(steps) == pytest.approx(1.9) and steps[-1] == pytest.approx(1.9)
+    assert min(steps) == pytest.approx(0.4)
+
+
+def test_ladder_needs_two_levels():
+    with pytest.raises(model.ModelError):
+        model.ladder({})
+    with pytest.raises(model.ModelError):
+        model.ladder_steps(model.ladder({(7, 0): 7.0}))
+
+
 # the envelope path's memory
 
 ALL_PASS = {"zero": np.inf, "pole": np.inf, "second_pole": np.inf, "delay": 0.0}

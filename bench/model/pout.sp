@@ -4,6 +4,7 @@ ODIRA model comparison: the macro's output at code 7, 2.44 GHz, with zero and fu
 .param flo=2.44g envd=1.0 code=7 fine=0 bias_on=1 lo_on=1 lo_start=0
 .include bench/fixture.sp
 .include bench/held.sp
+.include bench/held_fine.sp
 * the whole macro's operating point can fail at ss_cold when the V/I's currents move (a V/I source
 * drawn a fifth short did), and a 1 T shunt on every node lets it converge; the shunts draw picoamperes
 .option method=gear reltol=1e-4 klu rshunt=1e12

@@ -1,6 +1,6 @@
 ODIRA model characterisation: V/I transfer into the arrays and the arrays' mirror gain
 .option method=gear reltol=1e-4
-.param envd=1.0 code=7
+.param envd=1.0 code=7 fine=0
 
 * supply
 vvdd vdd 0 {vdd}
@@ -20,11 +20,23 @@ xrefd iref_d iref_d vdd_ref vdd_ref sg13_hv_pmos w=4u l=1u ng=1
 xrefo iref iref_d vdd vdd sg13_hv_pmos w=4u l=1u ng=1
 
 * blocks, bias on and its fast paths off as after the wake-up
-xvi env_p env_n vi_a vi_b vp 0 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 odira_vi
+xvi env_p env_n vi_a vi_b vp 0 f1 f1_n f2 f2_n f3 f3_n f4 f4_n f5 f5_n vdd 0 odira_vi
 xcore ia ib gate_p gate_n gate_p gate_n gate_p gate_n gate_p gate_n gate_p gate_n gate_p gate_n gate_p gate_n
 + rf_p rf_n blk0 blk1 blk2 blk3 blk4 blk5 blk6 0 odira_core
 xbias iref vp itail icm feed_p32 feed_n32 feed_p16 feed_n16 feed_p8a feed_n8a feed_p4 feed_n4
 + feed_p2 feed_n2 feed_p1a feed_n1a feed_p1b feed_n1b vdd 0 vdd 0 vdd 0 odira_bias
+
+* fine enables at the fine count
+vf1 f1 0 {fine>0 ? vdd : 0}
+vf1_n f1_n 0 {fine>0 ? 0 : vdd}
+vf2 f2 0 {fine>1 ? vdd : 0}
+vf2_n f2_n 0 {fine>1 ? 0 : vdd}
+vf3 f3 0 {fine>2 ? vdd : 0}
+vf3_n f3_n 0 {fine>2 ? 0 : vdd}
+vf4 f4 0 {fine>3 ? vdd : 0}
+vf4_n f4_n 0 {fine>3 ? 0 : vdd}
+vf5 f5 0 {fine>4 ? vdd : 0}
+vf5_n f5_n 0 {fine>4 ? 0 : vdd}
 
 * block enables at the gain code
 vblk0 blk0 0 {code>0 ? vdd : 0}
@@ -56,13 +68,18 @@ vsense_n vdd rf_n 0
 set wr_singlescale
 set wr_vecnames
 
-* v/i transfer at code 7 over the envelope's range
-save v(envd) i(vamp_a) i(vamp_b)
-dc vsweep 0 1.0 0.01
-let ia = i(vamp_a)
-let ib = i(vamp_b)
-wrdata gain.txt ia ib
-destroy all
+* v/i transfer at code 7 over the envelope's range, at each fine count
+foreach fine 0 1 2 3 4 5
+  alterparam fine = $fine
+  reset
+  save v(envd) i(vamp_a) i(vamp_b)
+  dc vsweep 0 1.0 0.01
+  let ia = i(vamp_a)
+  let ib = i(vamp_b)
+  wrdata gain_{$fine}.txt ia ib
+  destroy all
+end
+alterparam fine = 0
 
 * arrays' currents at each code, full-scale envelope
 foreach code 1 2 3 4 5 6 7

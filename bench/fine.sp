@@ -1,0 +1,55 @@
+ODIRA fine steps, fine 0 to 5 at code 7, full-scale envelope at 2.44 GHz
+.include netlist/odira.sp
+.include bench/load.sp
+.param flo=2.44g envd=1.0 code=7 fine=0 bias_on=1 lo_on=1 lo_start=0
+.include bench/fixture.sp
+.include bench/held.sp
+.include bench/held_fine.sp
+.option method=gear reltol=1e-4 klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+alterparam fine=0
+reset
+save v(out)
+tran 2p 37n 0 10p
+wrdata fine_0.txt v(out)
+destroy all
+
+alterparam fine=1
+reset
+save v(out)
+tran 2p 37n 0 10p
+wrdata fine_1.txt v(out)
+destroy all
+
+alterparam fine=2
+reset
+save v(out)
+tran 2p 37n 0 10p
+wrdata fine_2.txt v(out)
+destroy all
+
+alterparam fine=3
+reset
+save v(out)
+tran 2p 37n 0 10p
+wrdata fine_3.txt v(out)
+destroy all
+
+alterparam fine=4
+reset
+save v(out)
+tran 2p 37n 0 10p
+wrdata fine_4.txt v(out)
+destroy all
+
+alterparam fine=5
+reset
+save v(out)
+tran 2p 37n 0 10p
+wrdata fine_5.txt v(out)
+.endc
+.end
