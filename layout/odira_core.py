@@ -37,11 +37,14 @@ METALS = ["m1", "m2", "m3", "m4", "m5"]
 TRUNK_OUTER = 81.5
 COLUMNS, COLUMN_PITCH, ROW_PITCH = 34, 3.9, 13.2
 BLOCK_UNITS = {0: 1, 1: 1, 2: 2, 3: 4, 4: 8, 5: 16, 6: 32}
-SWITCH_DRAIN = {6: "32", 5: "16", 4: "8a", 3: "8b", 2: "8b", 1: "8b", 0: "8b"}
+SWITCH_DRAIN = {6: "32", 5: "16", 4: "8a", 3: "4", 2: "2", 1: "1a", 0: "1b"}
 SWITCH_GAP, STACK = 2.2, 0.8
-SEGMENTS = [("32", 10, 10.0), ("16", 5, 10.0), ("8a", 5, 5.0), ("8b", 5, 5.0)]
-SEGMENT_UNITS = {"32": 32, "16": 16, "8a": 8, "8b": 8}
-CHANNEL = 2.5
+
+# the sub-segments' rows are 1 um further apart, which cuts the coupling between their gate pairs to about
+# a quarter, as their couplers are only 80 to 320 fF
+SEGMENTS = [("32", 10, 10.0, 2.5), ("16", 5, 10.0, 2.5), ("8a", 5, 5.0, 2.5), ("4", 4, 3.125, 3.5),
+            ("2", 2, 3.125, 3.5), ("1a", 1, 3.125, 3.5), ("1b", 1, 3.125, 3.5)]
+SEGMENT_UNITS = {"32": 32, "16": 16, "8a": 8, "4": 4, "2": 2, "1a": 1, "1b": 1}
 RISER_CLEARANCE = 1.0
 
 # quad drain taps, measured from a row's inner edge
@@ -165,9 +168,9 @@ def column(x, y1, y2, net=None):
 # a quad strip gathers its current evenly along the finger, so its metal1 widens towards where it leaves
 def quad_strip(x, y1, y2, net, milliamps, exit_y):
     pieces = []
-    steps = int(round((y2 - y1) / 0.05))
+    steps = math.ceil((y2 - y1) / 0.05 - 1e-6)
     for step in range(steps):
-        low, high = y1 + step * 0.05, y1 + (step + 1) * 0.05
+        low, high = y1 + step * 0.05, min(y2, y1 + (step + 1) * 0.05)
         near = min(max(exit_y, low), high)
         carried = milliamps * max(near - y1, y2 - near) / (y2 - y1) if low < exit_y < high else \
             milliamps * ((high - y1) if high <= exit_y else (y2 - low)) / (y2 - y1)
@@ -401,7 +404,7 @@ for block in BLOCK_UNITS:
 branches = defaultdict(set)
 reaches = []
 y = quad_bottom
-for name, half_fingers, finger in SEGMENTS:
+for name, half_fingers, finger, channel in SEGMENTS:
     half_width = device_width(half_fingers)
     pitch = half_width + 1.0
     span = quad_span(half_fingers)
@@ -411,7 +414,8 @@ for name, half_fingers, finger in SEGMENTS:
     half_ma = SEGMENT_UNITS[name] * UNIT_MA / 2
     finger_ma = half_ma / half_fingers
     bar_widths = (max(STACK_HEIGHT, width_for(half_ma)), max(STACK_HEIGHT, width_for(2 * half_ma)))
-    bar_tap = LINE_TAP + TOP_WIDTH / 2 + BAR_CLEARANCE + bar_widths[1] / 2
+    # a short finger keeps its bar inside the row, nearer the line
+    bar_tap = min(LINE_TAP + TOP_WIDTH / 2 + BAR_CLEARANCE, finger - bar_widths[1]) + bar_widths[1] / 2
     if finger_ma > VIA_MA or 2 * finger_ma > TOP_VIA_MA:
         fail(f"a strip of segment {name} needs more cuts than its stack holds")
     gp, gn, sa, sb = "lo_gp" + name, "lo_gn" + name, "sa" + name, "sb" + name
@@ -422,7 +426,7 @@ for name, half_fingers, finger in SEGMENTS:
                   for level, net in enumerate([sb, sa])}
     lower_tap = y + band + 0.2
     lower_row = lower_tap + 1.15
-    upper_row = lower_row + finger + CHANNEL
+    upper_row = lower_row + finger + channel
     upper_tap = upper_row + finger + 0.45
     upper_band = {net: (upper_tap + 0.9 + level * (bus + SPACE), upper_tap + 0.9 + level * (bus + SPACE) + bus)
                   for level, net in enumerate([sa, sb])}
@@ -541,7 +545,7 @@ def measure(net):
     return round(sum(max(shape.width(), shape.height()) for shape in wires[net]) / 1000, 3), dict(sorted(cut_counts[net].items()))
 
 
-pairs = [("lo_gp" + name, "lo_gn" + name) for name, _, _ in SEGMENTS] + [("rf_p", "rf_n")]
+pairs = [("lo_gp" + name, "lo_gn" + name) for name, *_ in SEGMENTS] + [("rf_p", "rf_n")]
 for first, second in pairs:
     print(f"{first} and {second}: {measure(first)} and {measure(second)} (um of wire, cuts)")
     if measure(first) != measure(second):
