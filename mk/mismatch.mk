@@ -1,12 +1,13 @@
 MISMATCH_SEEDS = $(shell seq 1 30)
-MISMATCH_BENCHES = steps pout
-MISMATCH_FIGURES = step1_db step2_db step3_db pout_dbm
-MISMATCH_NEEDS_steps = step1_db step2_db step3_db
+MISMATCH_BENCHES = steps pout fine
+MISMATCH_FIGURES = $(foreach index,1 2 3 4 5 6,steps.step$(index)_db) pout_dbm $(foreach index,1 2 3 4 5,fine.step$(index)_db)
+MISMATCH_NEEDS_steps = step1_db step2_db step3_db step4_db step5_db step6_db
 MISMATCH_NEEDS_pout = pout_dbm
+MISMATCH_NEEDS_fine = step1_db step2_db step3_db step4_db step5_db
 MISMATCH_BUILD = build/mismatch
 MISMATCH_RUNS = $(foreach seed,$(MISMATCH_SEEDS),$(foreach bench,$(MISMATCH_BENCHES),seed_$(seed)/$(bench)))
 
-# mismatch samples of the steps and output power at tt, with the kit's mismatch sections and fixed seeds
+# mismatch samples of the coarse and fine steps and output power at tt, with the kit's mismatch sections and fixed seeds
 .PHONY: mismatch mismatch-runs
 mismatch: extracted
 	rm -rf $(MISMATCH_BUILD)

@@ -229,18 +229,21 @@ def summary(options):
 
     # a failed run gives none of its figures to the spread
     failed = sorted({key for key, rest in records if rest.startswith("failed")})
+    # a name may be given as bench.figure where two benches print the same figure
     values = {name: [] for name in options.names}
     for key, rest in records:
         name, _, value = rest.partition(" = ")
-        if key not in failed and name in values:
-            values[name].append(float(value))
+        bench = key.split()[1]
+        for wanted in (name, f"{bench}.{name}"):
+            if key not in failed and wanted in values:
+                values[wanted].append(float(value))
 
-    rows = [f"{'figure':<10} {'samples':>7} {'mean':>9} {'std':>9} {'min':>9} {'max':>9}"]
+    rows = [f"{'figure':<16} {'samples':>7} {'mean':>9} {'std':>9} {'min':>9} {'max':>9}"]
     for name, numbers in values.items():
         if len(numbers) < 2:
-            rows.append(f"{name:<10} {len(numbers):>7}")
+            rows.append(f"{name:<16} {len(numbers):>7}")
             continue
-        rows.append(f"{name:<10} {len(numbers):>7} {statistics.mean(numbers):>9.4f} {statistics.stdev(numbers):>9.4f} "
+        rows.append(f"{name:<16} {len(numbers):>7} {statistics.mean(numbers):>9.4f} {statistics.stdev(numbers):>9.4f} "
                     f"{min(numbers):>9.4f} {max(numbers):>9.4f}")
     rows += ["", "std is the sample standard deviation."]
     if failed:
