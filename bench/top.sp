@@ -7,7 +7,7 @@ ODIRA wake-up from power-down with its sequencer, code 7, full-scale envelope at
 
 * the lo starts one clock cycle before lo_en, so the clamped buffer still sees it and its release is tested
 * with the lo running; earlier it only costs time steps
-.param lo_start=130n
+.param lo_start=155n
 .include bench/fixture.sp
 * the power-down state leaves nodes that only leakage defines, which at -40 C have no operating point
 * without a 1 T shunt to ground on every node; the shunts draw picoamperes
