@@ -1,4 +1,4 @@
-* lo buffer driving the core with the v/i, the bias and the load; the deck sets flo, code, force and gcm
+* lo buffer driving the core with the v/i, the bias and the load; the deck sets flo, code, fine, force and gcm
 * and drives env_ps and env_ns, which reach the v/i through 200 ohm a side
 
 * supplies
@@ -24,8 +24,8 @@ iref_in iref_d 0 25u
 xrefd iref_d iref_d vdd_ref vdd_ref sg13_hv_pmos w=4u l=1u ng=1
 xrefo iref iref_d vdd vdd sg13_hv_pmos w=4u l=1u ng=1
 
-* blocks, the v/i at fine 0
-xvi env_p env_n ia ib vp bias_en_n 0 vdd 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 odira_vi
+* blocks
+xvi env_p env_n ia ib vp bias_en_n f1 f1_n f2 f2_n f3 f3_n f4 f4_n f5 f5_n vdd 0 odira_vi
 xcore ia ib lo_gp32 lo_gn32 lo_gp16 lo_gn16 lo_gp8a lo_gn8a lo_gp4 lo_gn4 lo_gp2 lo_gn2
 + lo_gp1a lo_gn1a lo_gp1b lo_gn1b drain_p drain_n blk0 blk1 blk2 blk3 blk4 blk5 blk6 0 odira_core
 xlobuf lo_p lo_n lo_gp32 lo_gn32 lo_gp16 lo_gn16 lo_gp8a lo_gn8a lo_gp4 lo_gn4 lo_gp2 lo_gn2
@@ -69,6 +69,16 @@ rb3 b3 blk3 100
 rb4 b4 blk4 100
 rb5 b5 blk5 100
 rb6 b6 blk6 100
+vf1 f1 0 {fine>0 ? vdd : 0}
+vf1_n f1_n 0 {fine>0 ? 0 : vdd}
+vf2 f2 0 {fine>1 ? vdd : 0}
+vf2_n f2_n 0 {fine>1 ? 0 : vdd}
+vf3 f3 0 {fine>2 ? vdd : 0}
+vf3_n f3_n 0 {fine>2 ? 0 : vdd}
+vf4 f4 0 {fine>3 ? vdd : 0}
+vf4_n f4_n 0 {fine>3 ? 0 : vdd}
+vf5 f5 0 {fine>4 ? vdd : 0}
+vf5_n f5_n 0 {fine>4 ? 0 : vdd}
 
 * quad gates forced 0.5 V either side of vgq for the dc operating point, open otherwise
 .param rforce={force ? 1 : 1e12}

@@ -1,6 +1,6 @@
 ODIRA LO buffer drive, quad gate swing and switching efficiency at codes 7 and 6
 .include bench/load.sp
-.param flo=2.44g envd=1.0 code=7 force=0 gcm=2.0
+.param flo=2.44g envd=1.0 code=7 fine=0 force=0 gcm=2.0
 .option method=gear reltol=1e-4 klu
 
 * envelope, 0.8 V common mode

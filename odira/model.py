@@ -244,33 +244,46 @@ def delivered_current(time, current, voltage, frequency, start, periods):
     return -(drain * np.conj(output)).real / abs(output)
 
 
-def efficiencies(folder):
-    """eta(c): delivered drain current over (4/pi) times the arrays' current difference, at each code,
+def switching_efficiency(record, difference):
+    """eta of one switching record: delivered drain current over (4/pi) times the arrays' current difference,
     from the last two windows of the record, which must agree within 0.05 dB."""
-    path = Path(folder) / "switching_dc.txt"
-    found = read_columns(path, ["code", "idrain_p", "idrain_n"], rows=len(CODES))
-    codes_of(found, path)
-    result = {}
-    for code, difference in zip(CODES, found["idrain_p"] - found["idrain_n"]):
+    time, waves = read_record(record, ["i(vamp_p)", "i(vamp_n)", "v(rf_p)", "v(rf_n)"])
+    current = waves["i(vamp_p)"] - waves["i(vamp_n)"]
+    voltage = waves["v(rf_p)"] - waves["v(rf_n)"]
+    window = WINDOW_PERIODS / CARRIER
+    values = []
+    for start in (time[-1] - 2 * window, time[-1] - window):
+        try:
+            values.append(delivered_current(time, current, voltage, CARRIER, start, WINDOW_PERIODS) / (4 / np.pi * difference))
+        except measure.MeasureError as error:
+            raise ModelError(f"{record}: {error}") from None
+    if not min(values) > 0:
+        raise ModelError(f"{record}: no current delivered")
+    if abs(20 * np.log10(values[1] / values[0])) > measure.SETTLED_DB:
+        raise ModelError(f"{record}: eta moves from {values[0]:.4f} to {values[1]:.4f} between the last two windows")
+    return values[1]
+
+
+def differences(path, scale, values):
+    """The arrays' output difference, from operating points with the quad held, at each value of the scale."""
+    found = read_columns(path, [scale, "idrain_p", "idrain_n"], rows=len(values))
+    if not np.array_equal(found[scale], np.array(values, dtype=float)):
+        raise ModelError(f"{path}: {scale} {found[scale]} is not {values[0]} to {values[-1]}")
+    result = dict(zip(values, found["idrain_p"] - found["idrain_n"]))
+    for value, difference in result.items():
         if not difference > 0:
-            raise ModelError(f"{path}: the arrays' output difference at code {code} is not positive")
-        record = Path(folder) / f"switching_{code}.txt"
-        time, waves = read_record(record, ["i(vamp_p)", "i(vamp_n)", "v(rf_p)", "v(rf_n)"])
-        current = waves["i(vamp_p)"] - waves["i(vamp_n)"]
-        voltage = waves["v(rf_p)"] - waves["v(rf_n)"]
-        window = WINDOW_PERIODS / CARRIER
-        values = []
-        for start in (time[-1] - 2 * window, time[-1] - window):
-            try:
-                values.append(delivered_current(time, current, voltage, CARRIER, start, WINDOW_PERIODS) / (4 / np.pi * difference))
-            except measure.MeasureError as error:
-                raise ModelError(f"{record}: {error}") from None
-        if not min(values) > 0:
-            raise ModelError(f"{record}: no current delivered at code {code}")
-        if abs(20 * np.log10(values[1] / values[0])) > measure.SETTLED_DB:
-            raise ModelError(f"{record}: eta moves from {values[0]:.4f} to {values[1]:.4f} between the last two windows")
-        result[code] = values[1]
+            raise ModelError(f"{path}: the arrays' output difference at {scale} {value} is not positive")
     return result
+
+
+def efficiencies(folder):
+    """eta at each code at fine 0, and at code 7 at each fine count, where the drains swing most."""
+    folder = Path(folder)
+    by_code = {code: switching_efficiency(folder / f"switching_{code}.txt", difference)
+               for code, difference in differences(folder / "switching_dc.txt", "code", CODES).items()}
+    by_fine = {fine: switching_efficiency(folder / f"switching_7_f{fine}.txt", difference)
+               for fine, difference in differences(folder / "switching_fine_dc.txt", "fine", FINES[1:]).items()}
+    return by_code, {0: by_code[7], **by_fine}
 
 
 def losses(path):
@@ -492,11 +505,13 @@ def evaluate(folder):
     folder = Path(folder)
     gains = {fine: gain_curve(folder / f"gain_{fine}.txt") for fine in FINES}
     mirror = mirror_gains(folder / "mirror.txt")
-    efficiency = efficiencies(folder)
+    efficiency, fine_efficiency = efficiencies(folder)
     loss = losses(folder / "loss.txt")
 
+    # eta moves with fine at code 7 only, where the drains swing most; below it, eta at fine 0 serves
     def power_dbm(code, fine=0, envelope=1.0, frequency=CARRIER):
-        return float(dbm(output_power(gains[fine](envelope), mirror[code], efficiency[code], loss(frequency))))
+        eta = fine_efficiency[fine] if code == max(CODES) else efficiency[code]
+        return float(dbm(output_power(gains[fine](envelope), mirror[code], eta, loss(frequency))))
 
     pmax = power_dbm(7)
     steps = [power_dbm(code) - power_dbm(code - 1) for code in CODES[:0:-1]]
@@ -530,6 +545,8 @@ def evaluate(folder):
         figures[f"pout_c{code}_model_dbm"] = power_dbm(code)
         figures[f"mirror_c{code}"] = mirror[code]
         figures[f"eta_c{code}"] = efficiency[code]
+    for fine in FINES[1:]:
+        figures[f"eta_c7_f{fine}"] = fine_efficiency[fine]
     for fine in FINES:
         figures[f"g_full_f{fine}_ma"] = 1e3 * float(gains[fine](1.0))
     figures["loss_2p44_db"] = loss(CARRIER)

@@ -417,3 +417,50 @@ def test_macro_carriers_without_the_zero_envelope_record_fail(tmp_path):
     write_tone(tmp_path / "pout.txt", 1.0, 0.3)
     with pytest.raises(model.ModelError, match="No such file"):
         model.macro_carriers(tmp_path)
+
+
+# switching efficiency
+
+def write_switching(path, delivered, quadrature=0.0, stop=30e-9):
+    """A switching record whose differential drain current has delivered in phase with the falling drain
+    voltage and quadrature at right angles to it."""
+    time = np.arange(0, stop, 1 / (CARRIER * 64))
+    phase = 2 * np.pi * CARRIER * time
+    current = delivered * np.cos(phase) + quadrature * np.sin(phase)
+    voltage = -0.7 * np.cos(phase)
+    columns = [time, current / 2 + 1e-3, -current / 2 + 1e-3, 3.3 + voltage / 2, 3.3 - voltage / 2]
+    np.savetxt(path, np.column_stack(columns), header="time i(vamp_p) i(vamp_n) v(rf_p) v(rf_n)", comments="")
+    return path
+
+
+def write_differences(path, scale, values, differences):
+    rows = [[value, 1e-3 + difference / 2, 1e-3 - difference / 2] for value, difference in zip(values, differences)]
+    np.savetxt(path, rows, header=f"{scale} idrain_p idrain_n", comments="")
+
+
+def test_switching_efficiency_takes_the_delivered_part_only(tmp_path):
+    record = write_switching(tmp_path / "switching_7.txt", 8e-3, quadrature=5e-3)
+    assert model.switching_efficiency(record, 10e-3) == pytest.approx(8e-3 / (4 / np.pi * 10e-3), rel=1e-3)
+    record = write_switching(tmp_path / "switching_6.txt", -8e-3)
+    with pytest.raises(model.ModelError, match="no current delivered"):
+        model.switching_efficiency(record, 10e-3)
+
+
+def test_efficiencies_at_each_code_and_at_each_fine_count(tmp_path):
+    write_differences(tmp_path / "switching_dc.txt", "code", model.CODES, [10e-3 / 2 ** (7 - code) for code in model.CODES])
+    write_differences(tmp_path / "switching_fine_dc.txt", "fine", model.FINES[1:], [8e-3] * 5)
+    for code in model.CODES:
+        write_switching(tmp_path / f"switching_{code}.txt", 0.8 * 4 / np.pi * 10e-3 / 2 ** (7 - code))
+    for fine in model.FINES[1:]:
+        write_switching(tmp_path / f"switching_7_f{fine}.txt", (0.8 - 0.01 * fine) * 4 / np.pi * 8e-3)
+    by_code, by_fine = model.efficiencies(tmp_path)
+    assert list(by_code) == list(model.CODES) and list(by_fine) == list(model.FINES)
+    assert by_code[1] == pytest.approx(0.8, rel=1e-3) and by_fine[0] == by_code[7]
+    assert by_fine[5] == pytest.approx(0.75, rel=1e-3) and by_fine[1] == pytest.approx(0.79, rel=1e-3)
+
+    (tmp_path / "switching_7_f3.txt").unlink()
+    with pytest.raises(model.ModelError, match="No such file"):
+        model.efficiencies(tmp_path)
+    write_differences(tmp_path / "switching_fine_dc.txt", "fine", [1, 2, 3, 4, 6], [8e-3] * 5)
+    with pytest.raises(model.ModelError, match="fine"):
+        model.efficiencies(tmp_path)

@@ -1,6 +1,6 @@
 ODIRA model characterisation: held envelope levels through the V/I, arrays, LO buffer and core at code 7
 .include bench/load.sp
-.param flo=2.44g code=7 force=0 gcm=2.0
+.param flo=2.44g code=7 fine=0 force=0 gcm=2.0
 .option method=gear reltol=1e-4 klu
 
 * envelope held at 0, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6 and 1 of full scale, 0.8 V common

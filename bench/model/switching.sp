@@ -1,6 +1,6 @@
-ODIRA model characterisation: the LO buffer driving the quad at each gain code
+ODIRA model characterisation: the LO buffer driving the quad at each gain code, and at each fine count at code 7
 .include bench/load.sp
-.param flo=2.44g envd=1.0 code=7 force=0 gcm=2.0
+.param flo=2.44g envd=1.0 code=7 fine=0 force=0 gcm=2.0
 .option method=gear reltol=1e-4 klu
 
 * envelope, 0.8 V common mode
@@ -43,6 +43,44 @@ foreach code 1 2 3 4 5 6 7
   wrdata switching_{$code}.txt i(vamp_p) i(vamp_n) v(rf_p) v(rf_n)
   destroy all
 end
+
+* code 7 again at each fine count, where the drains swing most
+alterparam code = 7
+foreach fine 1 2 3 4 5
+  alterparam fine = $fine
+  alterparam force = 0
+  reset
+  save v(xbias.vgq)
+  op
+  let vgq_idle = v(xbias.vgq)
+  set gcm = "$&vgq_idle"
+  destroy all
+
+  alterparam gcm = $gcm
+  alterparam force = 1
+  reset
+  save i(vamp_p) i(vamp_n)
+  op
+  let current_p = i(vamp_p)
+  let current_n = i(vamp_n)
+  set fp_$fine = "$&current_p"
+  set fn_$fine = "$&current_n"
+  destroy all
+
+  alterparam force = 0
+  reset
+  save i(vamp_p) i(vamp_n) v(rf_p) v(rf_n)
+  tran 2p 30n 0 10p
+  wrdata switching_7_f{$fine}.txt i(vamp_p) i(vamp_n) v(rf_p) v(rf_n)
+  destroy all
+end
+
+setplot new
+let fine = vector(5) + 1
+compose idrain_p values ($fp_1) ($fp_2) ($fp_3) ($fp_4) ($fp_5)
+compose idrain_n values ($fn_1) ($fn_2) ($fn_3) ($fn_4) ($fn_5)
+setscale fine
+wrdata switching_fine_dc.txt idrain_p idrain_n
 
 setplot new
 let code = vector(7) + 1
