@@ -122,6 +122,9 @@ The extracted core held 616 MOS instances against 47 in the schematic, and the p
 **The chokes are tuned to the drawn core's drain.**
 The bench's chokes were tuned for 0.4 pF of drain with the schematic's 80 fF estimate. The drawn core has about 0.32 pF of devices and 0.12 pF of wiring a side. With the chokes tuned for 0.44, 0.48, 0.52 and 0.56 pF, output power at tt on the extracted core was 7.59, 7.54, 7.44 and 7.28 dBm (lowest of three frequencies, ``pout``), because a smaller choke with Q = 10 loses more. Every bench with the load, the network bench included, uses 0.44 pF. Capacitance-only extraction cannot see a resistive skew inside one net, so the layout script measures every LO gate branch and both rf nets and fails when a pair differs in length or via count.
 
+**Two lanes and their source bands held too few Via3 cuts.**
+The Via3 between a lane or a source band and its riser filled only their crossing, so lanes 4 and 8a passed 0.625 and 1.25 mA through one cut, and so did each source band of segments 4 and 8a, against 0.4 mA a cut by the SG13G2 Process Specification, section 2.15. Block 4's drain tracks in the top and bottom array rows likewise passed 0.625 mA through one Via2. Where a crossing is too small, a pad on the riser's metal now reaches along the wire (0.9 um of Metal4 for segment 8a's four cuts). The script records every cut array that carries a unit's, a block's or a segment's current with that current, and fails when the cuts' rating is short of it. The rf and LO nets extract within 0.01 fF of their values before the pads.
+
 Power-down
 ----------
 

@@ -17,7 +17,7 @@ METAL_MA_PER_UM = 2.0
 LEAST_WIDTH = 0.3
 SPACE = 0.3
 M1_MA_PER_UM, M1_LEAST_WIDTH = 1.0, 0.4
-VIA_MA, TOP_VIA_MA = 0.4, 1.4
+CONT_MA, VIA_MA, TOP_VIA_MA = 0.3, 0.4, 1.4
 TOP_MA_PER_UM = 15.0
 
 # TopMetal1 width and space, TopVia1 size and space, and its enclosure by the metals below and above
@@ -84,6 +84,7 @@ top = layout.create_cell("odira_core")
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 wires = defaultdict(list)
 cut_counts = defaultdict(Counter)
+loads = []
 
 
 def box(x1, y1, x2, y2):
@@ -97,7 +98,7 @@ def rect(name, x1, y1, x2, y2, net=None):
         wires[net].append(shape)
 
 
-def cuts(name, x1, y1, x2, y2, net=None, enclosure=0.05):
+def grid(name, x1, y1, x2, y2, enclosure=0.05):
     size, space = {"cont": (0.16, 0.18), "topvia1": (TOP_VIA, TOP_VIA_SPACE)}.get(name, (0.19, 0.22))
     left, right = min(x1, x2) + enclosure, max(x1, x2) - enclosure
     bottom, upper = min(y1, y2) + enclosure, max(y1, y2) - enclosure
@@ -113,20 +114,39 @@ def cuts(name, x1, y1, x2, y2, net=None, enclosure=0.05):
         fail(f"no room for {name} in ({x1:g}, {y1:g}; {x2:g}, {y2:g})")
     start_x = (left + right - columns * size - (columns - 1) * space) / 2
     start_y = (bottom + upper - rows * size - (rows - 1) * space) / 2
-    for column in range(columns):
-        for row in range(rows):
-            x, y = start_x + column * (size + space), start_y + row * (size + space)
-            top.shapes(layer[name]).insert(box(x, y, x + size, y + size))
+    return [box(start_x + column * (size + space), start_y + row * (size + space),
+                start_x + column * (size + space) + size, start_y + row * (size + space) + size)
+            for column in range(columns) for row in range(rows)]
+
+
+# a cut array given milliamps is a junction, whose count the checks hold against that current
+def cuts(name, x1, y1, x2, y2, net=None, enclosure=0.05, milliamps=0):
+    placed = grid(name, x1, y1, x2, y2, enclosure)
+    for shape in placed:
+        top.shapes(layer[name]).insert(shape)
     if net:
-        cut_counts[net][name] += columns * rows
+        cut_counts[net][name] += len(placed)
+    if milliamps:
+        loads.append((name, net, (x1 + x2) / 2, (y1 + y2) / 2, len(placed), milliamps))
+    return len(placed)
 
 
-def stack(net, x1, y1, x2, y2, low, high):
+def stack(net, x1, y1, x2, y2, low, high, milliamps=0):
     metals = METALS[METALS.index(low):METALS.index(high) + 1]
     for metal in metals:
         rect(metal, x1, y1, x2, y2, net)
     for lower in metals[:-1]:
-        cuts(f"via{METALS.index(lower) + 1}", x1, y1, x2, y2, net)
+        cuts(f"via{METALS.index(lower) + 1}", x1, y1, x2, y2, net, milliamps=milliamps)
+
+
+# where a riser crosses a wire one metal below and the crossing holds too few cuts for the current, a pad on
+# the riser's metal reaches along the wire from the riser's edge at start past its edge at far
+def landing(cut, net, start, far, low, high, milliamps):
+    step = math.copysign(0.05, far - start)
+    while len(grid(cut, start, low, far, high)) * VIA_MA < milliamps:
+        far += step
+    rect(METALS[int(cut[-1])], start, low, far, high, net)
+    cuts(cut, start, low, far, high, net, milliamps=milliamps)
 
 
 def label(net, metal, x, y):
@@ -199,10 +219,10 @@ def ptap(x1, x2, y, height=0.7):
     cuts("cont", x1 + 0.1, y + 0.1, x2 - 0.1, y + height - 0.1, "vss", enclosure=0.07)
 
 
-def vss_tie(y1, y2):
+def vss_tie(y1, y2, milliamps=0):
     rect("m1", -TRUNK_OUTER, y1, TRUNK_OUTER, y2, "vss")
     for sign in (-1, 1):
-        stack("vss", sign * TRUNK_OUTER, y1, sign * (TRUNK_OUTER - TRUNK_WIDTH), y2, "m1", "m3")
+        stack("vss", sign * TRUNK_OUTER, y1, sign * (TRUNK_OUTER - TRUNK_WIDTH), y2, "m1", "m3", milliamps)
 
 
 def device_width(fingers, l=0.45):
@@ -263,11 +283,12 @@ for name in lane_width:
 
 # array rails, metal1 over a substrate tie; a rail takes about half of two rows' sources, at most
 # 2.7 mA out of each end, so it is 3 um wide, and each trunk at the edges carries half of both
-# arrays and both diodes, 10.6 mA
+# arrays and both diodes, 10.6 mA. The tie at either end is checked for the rail's whole share.
 y_rows = [4.1 + (3 - row) * ROW_PITCH for row in range(4)]
 for rail in range(5):
     bottom = rail * ROW_PITCH
-    vss_tie(bottom, bottom + 3.0)
+    beside = [row for row in (3 - rail, 4 - rail) if 0 <= row < 4]
+    vss_tie(bottom, bottom + 3.0, len(beside) * COLUMNS * UNIT_MA / 2)
     rect("activ", -70.5, bottom + 0.2, 70.5, bottom + 2.8)
     rect("psd", -70.6, bottom + 0.1, 70.6, bottom + 2.9)
     for y in (bottom + 0.95, bottom + 1.85):
@@ -306,7 +327,8 @@ for row, y in enumerate(y_rows):
             column(centre, y - 1.1, y + 8)
             continue
         rect("m1", centre - 0.15, edge + side * 0.25, centre + 0.15, edge + side * 0.85, gate)
-        cuts("via1", centre - 0.15, edge + side * 0.55, centre + 0.15, edge + side * 0.85, gate)
+        cuts("via1", centre - 0.15, edge + side * 0.55, centre + 0.15, edge + side * 0.85, gate,
+             milliamps=UNIT_MA if block == "diode" else 0)
         units[array, block].append((centre, y + 4))
         if block == "diode":
             column(centre, min(y, edge + side * 0.25), max(y + 8, edge + side * 0.25))
@@ -314,14 +336,15 @@ for row, y in enumerate(y_rows):
         net = drain_net(array, block)
         low, high = tracks[row, net]
         column(centre, y, y + 8)
-        cuts("via1", centre - 0.15, low, centre + 0.15, high, net)
+        cuts("via1", centre - 0.15, low, centre + 0.15, high, net, milliamps=UNIT_MA)
 
 # gate rails, ia and ib collected at the array's ends
-for y in y_rows:
+for row, y in enumerate(y_rows):
+    diodes = {array: sum(slots[row, place] == (array, "diode") for place in range(COLUMNS)) for array in "AB"}
     rect("m2", -72.5, y + 8.55, 70.2, y + 8.95, "ia")
     rect("m2", -70.2, y - 0.95, 72.5, y - 0.55, "ib")
-    stack("ia", -73.0, y + 8.55, -72.0, y + 8.95, "m2", "m3")
-    stack("ib", 72.0, y - 0.95, 73.0, y - 0.55, "m2", "m3")
+    stack("ia", -73.0, y + 8.55, -72.0, y + 8.95, "m2", "m3", diodes["A"] * UNIT_MA)
+    stack("ib", 72.0, y - 0.95, 73.0, y - 0.55, "m2", "m3", diodes["B"] * UNIT_MA)
 for net, sign in (("ia", -1), ("ib", 1)):
     rect("m3", sign * 73.0, y_rows[3] - 2.5, sign * 72.0, y_rows[0] + 8.95, net)
     label(net, "m3", sign * 72.5, y_rows[3] - 2.0)
@@ -363,14 +386,16 @@ for block, left in switch_left.items():
         # sources down to the bus, drains up to the lane
         rect("m3", x1, bus_bottom, x1 + width, bus_top, source)
         for index, x in mos.strips():
+            net = drain if index % 2 else source
+            milliamps = UNIT_MA * (2 if 0 < index < fingers else 1)
             column(x, switch_y, switch_y + 5.0)
-            cuts("via1", x - 0.15, switch_y, x + 0.15, switch_y + 5.0)
+            cuts("via1", x - 0.15, switch_y, x + 0.15, switch_y + 5.0, net, milliamps=milliamps)
             if index % 2 == 0:
                 rect("m2", x - 0.15, bus_bottom, x + 0.15, switch_y + 5.0, source)
-                cuts("via2", x - 0.15, bus_bottom, x + 0.15, bus_top, source)
+                cuts("via2", x - 0.15, bus_bottom, x + 0.15, bus_top, source, milliamps=milliamps)
             else:
                 rect("m2", x - 0.15, switch_y, x + 0.15, lane_high, drain)
-                cuts("via2", x - 0.15, lane_low, x + 0.15, lane_high, drain)
+                cuts("via2", x - 0.15, lane_low, x + 0.15, lane_high, drain, milliamps=milliamps)
 
 for block, y in blk_y.items():
     rect("m5", -TRUNK_OUTER, y, -blk_end, y + 0.6, f"blk{block}")
@@ -382,7 +407,7 @@ for name, (low, high) in lane_y.items():
     inner = max([riser[name][1]] + [switch_left[block] + device_width(BLOCK_UNITS[block]) for block in served])
     for net, sign in (("sa" + name, 1), ("sb" + name, -1)):
         rect("m3", sign * outer, low, sign * inner, high, net)
-        cuts("via3", sign * riser[name][0], low, sign * riser[name][1], high, net)
+        landing("via3", net, sign * riser[name][1], sign * riser[name][0], low, high, SEGMENT_UNITS[name] * UNIT_MA)
 
 # risers from the array's drain tracks up to the switches' source buses
 for block in BLOCK_UNITS:
@@ -395,9 +420,10 @@ for block in BLOCK_UNITS:
         rect("m3", x1, tracks[max(rows), net][0], x2, bus_top, net)
         for row in rows:
             low, high = tracks[row, net]
-            reach = [unit_x(place) for place in range(COLUMNS) if drain_net(*slots[row, place]) == net] + [x1, x2]
-            rect("m2", min(reach) - 0.15, low, max(reach) + 0.15, high, net)
-            cuts("via2", x1, low, x2, high, net)
+            reach = [unit_x(place) for place in range(COLUMNS) if drain_net(*slots[row, place]) == net]
+            rect("m2", min(reach + [x1, x2]) - 0.15, low, max(reach + [x1, x2]) + 0.15, high, net)
+            start, far = sorted((x1, x2), reverse=sum(reach) / len(reach) < sign * centre)
+            landing("via2", net, start, far, low, high, len(reach) * UNIT_MA)
 
 # quad segments: the halves of each device in two rows, a c c a over b d d b, with each row's gates
 # fed from the channel between the rows by a two-level tree and its sources taken outwards
@@ -416,8 +442,6 @@ for name, half_fingers, finger, channel in SEGMENTS:
     bar_widths = (max(STACK_HEIGHT, width_for(half_ma)), max(STACK_HEIGHT, width_for(2 * half_ma)))
     # a short finger keeps its bar inside the row, nearer the line
     bar_tap = min(LINE_TAP + TOP_WIDTH / 2 + BAR_CLEARANCE, finger - bar_widths[1]) + bar_widths[1] / 2
-    if finger_ma > VIA_MA or 2 * finger_ma > TOP_VIA_MA:
-        fail(f"a strip of segment {name} needs more cuts than its stack holds")
     gp, gn, sa, sb = "lo_gp" + name, "lo_gn" + name, "sa" + name, "sb" + name
     nets = {"a": ("rf_p", gp, sa), "b": ("rf_n", gn, sa), "c": ("rf_n", gp, sb), "d": ("rf_p", gn, sb)}
 
@@ -456,16 +480,17 @@ for name, half_fingers, finger, channel in SEGMENTS:
                     pad = (outer - outward * 0.8, outer - outward * 0.05)
                     low, high = bands[source]
                     quad_strip(x, row_y, row_y + finger, source, milliamps, sum(pad) / 2)
-                    cuts("via1", x - 0.15, pad[0], x + 0.15, pad[1], source)
+                    cuts("via1", x - 0.15, pad[0], x + 0.15, pad[1], source, milliamps=milliamps)
                     rect("m2", x - 0.15, pad[0], x + 0.15, high if outward > 0 else low, source)
-                    cuts("via2", x - 0.15, low, x + 0.15, high, source)
+                    cuts("via2", x - 0.15, low, x + 0.15, high, source, milliamps=milliamps)
                     continue
                 tap = line_y if index in (0, 3) else bar_y
                 quad_strip(x, row_y, row_y + finger, drain, milliamps, tap)
-                stack(drain, x - 0.15, tap - STACK_HEIGHT / 2, x + 0.15, tap + STACK_HEIGHT / 2, "m1", "m5")
+                stack(drain, x - 0.15, tap - STACK_HEIGHT / 2, x + 0.15, tap + STACK_HEIGHT / 2, "m1", "m5", milliamps)
                 if index in (0, 3):
                     rect("m5", x - 0.31, tap - STACK_HEIGHT / 2, x + 0.31, tap + STACK_HEIGHT / 2, drain)
-                    cuts("topvia1", x - TOP_VIA / 2, tap - TOP_VIA / 2, x + TOP_VIA / 2, tap + TOP_VIA / 2, drain, 0)
+                    cuts("topvia1", x - TOP_VIA / 2, tap - TOP_VIA / 2, x + TOP_VIA / 2, tap + TOP_VIA / 2, drain, 0,
+                         milliamps)
                     top_vias.append(x)
                 else:
                     bar_strips[index].append(x)
@@ -486,7 +511,7 @@ for name, half_fingers, finger, channel in SEGMENTS:
         rect("m5", side * trunk - TOP_VIA / 2 - TOP_VIA_BELOW, bar_y - length / 2 - TOP_VIA_BELOW,
              side * trunk + TOP_VIA / 2 + TOP_VIA_BELOW, bar_y + length / 2 + TOP_VIA_BELOW, bar_net)
         cuts("topvia1", side * trunk - TOP_VIA / 2, bar_y - length / 2, side * trunk + TOP_VIA / 2, bar_y + length / 2,
-             bar_net, 0)
+             bar_net, 0, 2 * half_ma)
         reach += [line_y - TOP_WIDTH / 2, line_y + TOP_WIDTH / 2,
                   bar_y - length / 2 - TOP_VIA_ABOVE, bar_y + length / 2 + TOP_VIA_ABOVE]
 
@@ -505,7 +530,7 @@ for name, half_fingers, finger, channel in SEGMENTS:
         for net, (low, high) in bands.items():
             sign = 1 if net == sa else -1
             rect("m3", sign * riser[name][0], low, sign * span, high, net)
-            cuts("via3", sign * riser[name][0], low, sign * riser[name][1], high, net)
+            landing("via3", net, sign * riser[name][0], sign * riser[name][1], low, high, SEGMENT_UNITS[name] * UNIT_MA)
     for net, sign in ((sa, 1), (sb, -1)):
         rect("m4", sign * riser[name][0], lane_y[name][0], sign * riser[name][1], upper_band[net][1], net)
     y = upper_band[sb][1] + 0.6
@@ -564,6 +589,18 @@ for group in (["diode"], [0, 1], [2], [3], [4], [5], [6]):
     print(f"array blocks {group}: centroids of A {centres['A']} and B {centres['B']} (um)")
     if centres["A"] != centres["B"]:
         failures.append(f"array blocks {group}: centroids of A and B differ")
+
+# every junction's cuts against its current
+rating = {"cont": CONT_MA, "topvia1": TOP_VIA_MA}
+fullest, junctions = defaultdict(float), Counter()
+for name, net, x, y, count, milliamps in loads:
+    held = count * rating.get(name, VIA_MA)
+    fullest[name] = max(fullest[name], milliamps / held)
+    junctions[name] += 1
+    if held < milliamps - 1e-9:
+        failures.append(f"{net} carries {milliamps:g} mA through only {count} {name} at ({x:.2f}, {y:.2f})")
+for name in sorted(junctions):
+    print(f"{name}: {junctions[name]} junctions with current, the fullest at {fullest[name]:.0%} of its rating")
 
 if failures:
     fail("; ".join(failures))

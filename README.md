@@ -20,7 +20,7 @@ ODIRA is a polar-transmitter power mixer for IHP SG13G2. It is a double-balanced
 |---|---|---|
 | netlist/odira_vi.sp | odira_vi | source-degenerated HV PMOS pair with rppd (0.96 k) and 1.63 pF of cap_cmim across it, whose zero widens the envelope path to the array diodes, two 0.625 mA HV PMOS sources, m = 0.85 at 1.0 V at tt; the array diodes are clamped in power-down |
 | netlist/odira_core.sp | odira_core | arrays A and B (input diode of 4 units, blocks of 1, 1, 2, 4, 8, 16 and 32 units of 156 uA) with block switches, and the quad in segments of 32, 16, 8 and 8 units |
-| layout/odira_core.py | odira_core | the drawn core: common-centroid arrays with dummies, cross-coupled quad segments, LO gate branches and rf nets of equal length and via count (checked), drains on TopMetal1 |
+| layout/odira_core.py | odira_core | the drawn core: common-centroid arrays with dummies, cross-coupled quad segments, LO gate branches and rf nets of equal length and via count (checked), drains on TopMetal1, cut arrays sized for their currents (checked) |
 | netlist/odira_lobuf.sp | odira_lobuf | LV NMOS pairs on vdd_lo: a 6.3 mA first stage, then one pair for each quad segment (12.9 mA in all, at tt), AC-coupled through 5 pF of cap_cmim a side; input clamp released by lo_en |
 | netlist/odira_bias.sp | odira_bias | switched iref diode, PMOS reference for the V/I and the LO buffer, a 1.2 MHz rppd and cap_cmim filter on the V/I sources' gate bias, vgq from a steady rppd divider, gate clamps, and fast paths for vgq, the LO buffer's common mode and the filtered bias that hold from bias_en until the core's first block is enabled |
 | netlist/odira_lshift.sp | odira_lshift | vdd_lo to vdd level shifter that powers up off |
