@@ -84,14 +84,14 @@ xri16p vgq lo_gp16 vss rppd w=0.5u l=7.6u                    $ 4 k
 xri16n vgq lo_gn16 vss rppd w=0.5u l=7.6u
 xri8ap vgq lo_gp8a vss rppd w=0.5u l=15.3u                   $ 8 k
 xri8an vgq lo_gn8a vss rppd w=0.5u l=15.3u
-xri4p vgq lo_gp4 vss rppd w=0.5u l=30.9u                     $ 16 k
-xri4n vgq lo_gn4 vss rppd w=0.5u l=30.9u
-xri2p vgq lo_gp2 vss rppd w=0.5u l=62u                       $ 32 k
-xri2n vgq lo_gn2 vss rppd w=0.5u l=62u
-xri1ap vgq lo_gp1a vss rppd w=0.5u l=124.3u                  $ 64 k
-xri1an vgq lo_gn1a vss rppd w=0.5u l=124.3u
-xri1bp vgq lo_gp1b vss rppd w=0.5u l=124.3u
-xri1bn vgq lo_gn1b vss rppd w=0.5u l=124.3u
+xri4p vgq lo_gp4 vss rppd w=0.5u l=20u                       $ 10.4 k, for its larger coupler
+xri4n vgq lo_gn4 vss rppd w=0.5u l=20u
+xri2p vgq lo_gp2 vss rppd w=0.5u l=42.3u                     $ 21.9 k
+xri2n vgq lo_gn2 vss rppd w=0.5u l=42.3u
+xri1ap vgq lo_gp1a vss rppd w=0.5u l=60.7u                   $ 31.4 k; at 64 k its own 6 fF would add 40% to the gates
+xri1an vgq lo_gn1a vss rppd w=0.5u l=60.7u
+xri1bp vgq lo_gp1b vss rppd w=0.5u l=60.7u
+xri1bn vgq lo_gn1b vss rppd w=0.5u l=60.7u
 
 * quad gate clamps in power-down, small because they load the gates
 xcgq vgq bias_en_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1

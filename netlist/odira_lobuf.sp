@@ -45,20 +45,21 @@ xm2pc s2n8a in2p t2c vss sg13_lv_nmos w=24u l=0.13u ng=6      $ 0.8 mA a side
 xm2nc s2p8a in2n t2c vss sg13_lv_nmos w=24u l=0.13u ng=6
 xmt2c t2c itail vss vss sg13_lv_nmos w=42.5u l=0.26u ng=17     $ 1.6 mA
 
-* segment 8b's pair split 4 to 2 to 1 to 1 with its sub-segments, so that each part's drive does not
-* depend on which others conduct
-xm2pd4 s2n4 in2p t2d4 vss sg13_lv_nmos w=12u l=0.13u ng=8     $ 0.4 mA a side
-xm2nd4 s2p4 in2n t2d4 vss sg13_lv_nmos w=12u l=0.13u ng=8
-xmt2d4 t2d4 itail vss vss sg13_lv_nmos w=21.2u l=0.26u ng=8     $ 0.8 mA
-xm2pd2 s2n2 in2p t2d2 vss sg13_lv_nmos w=6u l=0.13u ng=4      $ 0.2 mA a side
-xm2nd2 s2p2 in2n t2d2 vss sg13_lv_nmos w=6u l=0.13u ng=4
-xmt2d2 t2d2 itail vss vss sg13_lv_nmos w=10.6u l=0.26u ng=4     $ 0.4 mA
-xm2pd1a s2n1a in2p t2d1a vss sg13_lv_nmos w=3u l=0.13u ng=2   $ 0.1 mA a side
-xm2nd1a s2p1a in2n t2d1a vss sg13_lv_nmos w=3u l=0.13u ng=2
-xmt2d1a t2d1a itail vss vss sg13_lv_nmos w=5.3u l=0.26u ng=2    $ 0.2 mA
-xm2pd1b s2n1b in2p t2d1b vss sg13_lv_nmos w=3u l=0.13u ng=2
-xm2nd1b s2p1b in2n t2d1b vss sg13_lv_nmos w=3u l=0.13u ng=2
-xmt2d1b t2d1b itail vss vss sg13_lv_nmos w=5.3u l=0.26u ng=2
+* segment 8b's pair split with its sub-segments, so that each part's drive does not depend on which
+* others conduct; a small sub-segment's gate feed and clamp add capacitance that does not scale down,
+* so the 1 unit pairs take more than their share and sub-segment 4 less, behind a larger coupler
+xm2pd4 s2n4 in2p t2d4 vss sg13_lv_nmos w=12u l=0.13u ng=6     $ 0.37 mA a side
+xm2nd4 s2p4 in2n t2d4 vss sg13_lv_nmos w=12u l=0.13u ng=6
+xmt2d4 t2d4 itail vss vss sg13_lv_nmos w=19.6u l=0.26u ng=8     $ 0.74 mA, 8% under its share
+xm2pd2 s2n2 in2p t2d2 vss sg13_lv_nmos w=6u l=0.13u ng=2      $ 0.2 mA a side
+xm2nd2 s2p2 in2n t2d2 vss sg13_lv_nmos w=6u l=0.13u ng=2
+xmt2d2 t2d2 itail vss vss sg13_lv_nmos w=10.75u l=0.26u ng=4    $ 0.41 mA, its share
+xm2pd1a s2n1a in2p t2d1a vss sg13_lv_nmos w=4u l=0.13u ng=2   $ 0.12 mA a side, widened with the current
+xm2nd1a s2p1a in2n t2d1a vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmt2d1a t2d1a itail vss vss sg13_lv_nmos w=6u l=0.26u ng=2      $ 0.23 mA, 16% over its share; its feed and clamp add a quarter to its gate load
+xm2pd1b s2n1b in2p t2d1b vss sg13_lv_nmos w=4u l=0.13u ng=2
+xm2nd1b s2p1b in2n t2d1b vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmt2d1b t2d1b itail vss vss sg13_lv_nmos w=6u l=0.26u ng=2
 
 * stage 2 loads, 0.42 V drop at full switching
 xr2pa1 vdd_lo s2p32 vss rppd w=4u l=3.5u                      $ 240 ohm, two give 120 ohm
@@ -69,29 +70,29 @@ xr2pb vdd_lo s2p16 vss rppd w=4u l=3.5u                       $ 240 ohm
 xr2nb vdd_lo s2n16 vss rppd w=4u l=3.5u
 xr2pc vdd_lo s2p8a vss rppd w=2u l=3.5u                       $ 480 ohm
 xr2nc vdd_lo s2n8a vss rppd w=2u l=3.5u
-xr2pd4 vdd_lo s2p4 vss rppd w=1u l=3.5u                      $ 960 ohm
-xr2nd4 vdd_lo s2n4 vss rppd w=1u l=3.5u
-xr2pd2 vdd_lo s2p2 vss rppd w=0.5u l=3.5u                    $ 1.9 k
+xr2pd4 vdd_lo s2p4 vss rppd w=1u l=3.86u                     $ 1.07 k; every sub-pair keeps 8a's i r and so its headroom
+xr2nd4 vdd_lo s2n4 vss rppd w=1u l=3.86u
+xr2pd2 vdd_lo s2p2 vss rppd w=0.5u l=3.5u                    $ 1.94 k
 xr2nd2 vdd_lo s2n2 vss rppd w=0.5u l=3.5u
-xr2pd1a vdd_lo s2p1a vss rppd w=0.5u l=7.2u                  $ 3.8 k
-xr2nd1a vdd_lo s2n1a vss rppd w=0.5u l=7.2u
-xr2pd1b vdd_lo s2p1b vss rppd w=0.5u l=7.2u
-xr2nd1b vdd_lo s2n1b vss rppd w=0.5u l=7.2u
+xr2pd1a vdd_lo s2p1a vss rppd w=0.5u l=6.3u                  $ 3.38 k
+xr2nd1a vdd_lo s2n1a vss rppd w=0.5u l=6.3u
+xr2pd1b vdd_lo s2p1b vss rppd w=0.5u l=6.3u
+xr2nd1b vdd_lo s2n1b vss rppd w=0.5u l=6.3u
 
-* output coupling, 5 pF a side in all, each segment 6.7x its gate capacitance
+* output coupling, 5.5 pF a side in all; segments 32 to 8a 6.7x their gate capacitance
 xcopa s2p32 lo_gp32 cap_cmim w=41u l=41u                      $ 2.5 pF
 xcona s2n32 lo_gn32 cap_cmim w=41u l=41u
 xcopb s2p16 lo_gp16 cap_cmim w=29u l=29u                      $ 1.26 pF
 xconb s2n16 lo_gn16 cap_cmim w=29u l=29u
 xcopc s2p8a lo_gp8a cap_cmim w=20.5u l=20.5u                  $ 0.63 pF
 xconc s2n8a lo_gn8a cap_cmim w=20.5u l=20.5u
-xcopd4 s2p4 lo_gp4 cap_cmim w=14.5u l=14.5u                  $ 0.32 pF
-xcond4 s2n4 lo_gn4 cap_cmim w=14.5u l=14.5u
-xcopd2 s2p2 lo_gp2 cap_cmim w=10.25u l=10.25u                $ 0.16 pF
-xcond2 s2n2 lo_gn2 cap_cmim w=10.25u l=10.25u
-xcopd1a s2p1a lo_gp1a cap_cmim w=7.25u l=7.25u               $ 0.08 pF
-xcond1a s2n1a lo_gn1a cap_cmim w=7.25u l=7.25u
-xcopd1b s2p1b lo_gp1b cap_cmim w=7.25u l=7.25u
-xcond1b s2n1b lo_gn1b cap_cmim w=7.25u l=7.25u
+xcopd4 s2p4 lo_gp4 cap_cmim w=18.25u l=18.25u                $ 0.5 pF, 1.6x its share, so the pair can spare current
+xcond4 s2n4 lo_gn4 cap_cmim w=18.25u l=18.25u
+xcopd2 s2p2 lo_gp2 cap_cmim w=12.5u l=12.5u                  $ 0.23 pF, 1.5x its share, against its feed's capacitance
+xcond2 s2n2 lo_gn2 cap_cmim w=12.5u l=12.5u
+xcopd1a s2p1a lo_gp1a cap_cmim w=10.5u l=10.5u               $ 0.17 pF, 2x its share, against its feed's capacitance
+xcond1a s2n1a lo_gn1a cap_cmim w=10.5u l=10.5u
+xcopd1b s2p1b lo_gp1b cap_cmim w=10.5u l=10.5u
+xcond1b s2n1b lo_gn1b cap_cmim w=10.5u l=10.5u
 
 .ends odira_lobuf
