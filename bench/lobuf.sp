@@ -1,4 +1,4 @@
-ODIRA LO buffer drive, quad gate swing and switching efficiency at codes 7 and 6
+ODIRA LO buffer drive, quad gate swing and switching efficiency at codes 7 to 1
 .include bench/load.sp
 .param flo=2.44g envd=1.0 code=7 force=0 gcm=2.0
 .option method=gear reltol=1e-4 klu
@@ -12,7 +12,7 @@ ven env_ns 0 {0.8-envd/2}
 set num_threads=1
 
 * reset clears the save list, so it is given again after every reset
-set probes = ( v(xbias.vgq) i(vamp_p) i(vamp_n) v(rf_p) v(rf_n) v(lo_gp32) v(lo_gn32) v(lo_gp16) v(lo_gn16) v(lo_gp4) v(lo_gn4) )
+set probes = ( v(xbias.vgq) i(vamp_p) i(vamp_n) v(rf_p) v(rf_n) v(lo_gp32) v(lo_gn32) v(lo_gp16) v(lo_gn16) v(lo_gp8a) v(lo_gn8a) v(lo_gp4) v(lo_gn4) v(lo_gp2) v(lo_gn2) v(lo_gp1a) v(lo_gn1a) v(lo_gp1b) v(lo_gn1b) )
 
 * fundamentals over 40 lo periods from 20 ns, after the output network has settled
 set flo = 2.44e9
@@ -24,11 +24,28 @@ set failed = 0
 alterparam flo = $flo
 
 * a vector that is missing makes every comparison false, so each step sets complete only when all it made is there
-foreach code 7 6
+* big is the segment that the code's top block feeds
+foreach code 7 6 5 4 3 2 1
   if $code eq 7
     set big = 32
-  else
+  end
+  if $code eq 6
     set big = 16
+  end
+  if $code eq 5
+    set big = "8a"
+  end
+  if $code eq 4
+    set big = 4
+  end
+  if $code eq 3
+    set big = 2
+  end
+  if $code eq 2
+    set big = "1a"
+  end
+  if $code eq 1
+    set big = "1b"
   end
 
   * arrays' output difference, with every quad gate forced to one side
@@ -114,20 +131,47 @@ if $failed eq 0
   let vg8_c7_v = $vg_small_7
   let vg16_c6_v = $vg_big_6
   let vg8_c6_v = $vg_small_6
+  let vg8a_c5_v = $vg_big_5
+  let vg4_c4_v = $vg_big_4
+  let vg2_c3_v = $vg_big_3
+  let vg1a_c2_v = $vg_big_2
+  let vg1b_c1_v = $vg_big_1
   let eta_c7 = $idrain_7 / (4 / pi * $idc_7)
   let eta_c6 = $idrain_6 / (4 / pi * $idc_6)
+  let eta_c5 = $idrain_5 / (4 / pi * $idc_5)
+  let eta_c4 = $idrain_4 / (4 / pi * $idc_4)
+  let eta_c3 = $idrain_3 / (4 / pi * $idc_3)
+  let eta_c2 = $idrain_2 / (4 / pi * $idc_2)
+  let eta_c1 = $idrain_1 / (4 / pi * $idc_1)
   let eta_real_c7 = $ireal_7 / (4 / pi * $idc_7)
   let eta_real_c6 = $ireal_6 / (4 / pi * $idc_6)
+  let eta_real_c5 = $ireal_5 / (4 / pi * $idc_5)
+  let eta_real_c4 = $ireal_4 / (4 / pi * $idc_4)
+  let eta_real_c3 = $ireal_3 / (4 / pi * $idc_3)
+  let eta_real_c2 = $ireal_2 / (4 / pi * $idc_2)
+  let eta_real_c1 = $ireal_1 / (4 / pi * $idc_1)
   let idc_c7_ma = 1e3 * $idc_7
-  let idc_c6_ma = 1e3 * $idc_6
   let ifund_c7_ma = 1e3 * $idrain_7
+  let idc_c6_ma = 1e3 * $idc_6
   let ifund_c6_ma = 1e3 * $idrain_6
+  let idc_c5_ma = 1e3 * $idc_5
+  let ifund_c5_ma = 1e3 * $idrain_5
+  let idc_c4_ma = 1e3 * $idc_4
+  let ifund_c4_ma = 1e3 * $idrain_4
+  let idc_c3_ma = 1e3 * $idc_3
+  let ifund_c3_ma = 1e3 * $idrain_3
+  let idc_c2_ma = 1e3 * $idc_2
+  let ifund_c2_ma = 1e3 * $idrain_2
+  let idc_c1_ma = 1e3 * $idc_1
+  let ifund_c1_ma = 1e3 * $idrain_1
   let ia_c7_ma = 1e3 * $ia_7
   let ib_c7_ma = 1e3 * $ib_7
   let vgq_c7_v = $vgq_7
-  print vg32_c7_v vg8_c7_v vg16_c6_v vg8_c6_v
-  print eta_c7 eta_c6 eta_real_c7 eta_real_c6
-  print idc_c7_ma ifund_c7_ma idc_c6_ma ifund_c6_ma ia_c7_ma ib_c7_ma vgq_c7_v
+  print vg32_c7_v vg8_c7_v vg16_c6_v vg8_c6_v vg8a_c5_v vg4_c4_v vg2_c3_v vg1a_c2_v vg1b_c1_v
+  print eta_c7 eta_c6 eta_c5 eta_c4 eta_c3 eta_c2 eta_c1
+  print eta_real_c7 eta_real_c6 eta_real_c5 eta_real_c4 eta_real_c3 eta_real_c2 eta_real_c1
+  print idc_c7_ma ifund_c7_ma idc_c6_ma ifund_c6_ma idc_c5_ma ifund_c5_ma idc_c4_ma ifund_c4_ma
+  print idc_c3_ma ifund_c3_ma idc_c2_ma ifund_c2_ma idc_c1_ma ifund_c1_ma ia_c7_ma ib_c7_ma vgq_c7_v
 else
   echo "lobuf: a check failed, so no figure is reported"
 end
