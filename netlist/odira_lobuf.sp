@@ -46,8 +46,9 @@ xm2nc s2p8a in2n t2c vss sg13_lv_nmos w=24u l=0.13u ng=6
 xmt2c t2c itail vss vss sg13_lv_nmos w=42.5u l=0.26u ng=17     $ 1.6 mA
 
 * segment 8b's pair split with its sub-segments, so that each part's drive does not depend on which
-* others conduct; a small sub-segment's gate feed and clamp add capacitance that does not scale down,
-* so the 1 unit pairs take more than their share and sub-segment 4 less, behind a larger coupler
+* others conduct
+* a small sub-segment's gate feed and clamp add capacitance that does not scale down with it, so the
+* 1 unit pairs take more than their share of current and sub-segment 4, behind a larger coupler, less
 xm2pd4 s2n4 in2p t2d4 vss sg13_lv_nmos w=12u l=0.13u ng=6     $ 0.37 mA a side
 xm2nd4 s2p4 in2n t2d4 vss sg13_lv_nmos w=12u l=0.13u ng=6
 xmt2d4 t2d4 itail vss vss sg13_lv_nmos w=19.6u l=0.26u ng=8     $ 0.74 mA, 8% under its share
@@ -56,7 +57,7 @@ xm2nd2 s2p2 in2n t2d2 vss sg13_lv_nmos w=6u l=0.13u ng=2
 xmt2d2 t2d2 itail vss vss sg13_lv_nmos w=10.75u l=0.26u ng=4    $ 0.41 mA, its share
 xm2pd1a s2n1a in2p t2d1a vss sg13_lv_nmos w=4u l=0.13u ng=2   $ 0.12 mA a side, widened with the current
 xm2nd1a s2p1a in2n t2d1a vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmt2d1a t2d1a itail vss vss sg13_lv_nmos w=6u l=0.26u ng=2      $ 0.23 mA, 16% over its share; its feed and clamp add a quarter to its gate load
+xmt2d1a t2d1a itail vss vss sg13_lv_nmos w=6u l=0.26u ng=2      $ 0.23 mA, 16% over its share, as its feed and clamp add a quarter to its gate load
 xm2pd1b s2n1b in2p t2d1b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xm2nd1b s2p1b in2n t2d1b vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmt2d1b t2d1b itail vss vss sg13_lv_nmos w=6u l=0.26u ng=2
@@ -70,7 +71,7 @@ xr2pb vdd_lo s2p16 vss rppd w=4u l=3.5u                       $ 240 ohm
 xr2nb vdd_lo s2n16 vss rppd w=4u l=3.5u
 xr2pc vdd_lo s2p8a vss rppd w=2u l=3.5u                       $ 480 ohm
 xr2nc vdd_lo s2n8a vss rppd w=2u l=3.5u
-xr2pd4 vdd_lo s2p4 vss rppd w=1u l=3.86u                     $ 1.07 k; every sub-pair keeps 8a's i r and so its headroom
+xr2pd4 vdd_lo s2p4 vss rppd w=1u l=3.86u                     $ 1.07 k, every sub-pair keeping 8a's i r drop and headroom
 xr2nd4 vdd_lo s2n4 vss rppd w=1u l=3.86u
 xr2pd2 vdd_lo s2p2 vss rppd w=0.5u l=3.5u                    $ 1.94 k
 xr2nd2 vdd_lo s2n2 vss rppd w=0.5u l=3.5u
@@ -79,7 +80,7 @@ xr2nd1a vdd_lo s2n1a vss rppd w=0.5u l=6.3u
 xr2pd1b vdd_lo s2p1b vss rppd w=0.5u l=6.3u
 xr2nd1b vdd_lo s2n1b vss rppd w=0.5u l=6.3u
 
-* output coupling, 5.5 pF a side in all; segments 32 to 8a 6.7x their gate capacitance
+* output coupling, 5.5 pF a side in all, with segments 32 to 8a at 6.7x their gate capacitance
 xcopa s2p32 lo_gp32 cap_cmim w=41u l=41u                      $ 2.5 pF
 xcona s2n32 lo_gn32 cap_cmim w=41u l=41u
 xcopb s2p16 lo_gp16 cap_cmim w=29u l=29u                      $ 1.26 pF
