@@ -24,7 +24,8 @@ set failed = 0
 alterparam flo = $flo
 
 * a vector that is missing makes every comparison false, so each step sets complete only when all it made is there
-* big is the segment that the code's top block feeds
+* big is the segment that the code's top block feeds, its name quoted where ngspice would read 8a or 1a
+* as a number with the atto suffix
 foreach code 7 6 5 4 3 2 1
   if $code eq 7
     set big = 32
