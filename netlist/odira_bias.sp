@@ -88,7 +88,7 @@ xri4p vgq lo_gp4 vss rppd w=0.5u l=20u                       $ 10.4 k, for its l
 xri4n vgq lo_gn4 vss rppd w=0.5u l=20u
 xri2p vgq lo_gp2 vss rppd w=0.5u l=42.3u                     $ 21.9 k
 xri2n vgq lo_gn2 vss rppd w=0.5u l=42.3u
-xri1ap vgq lo_gp1a vss rppd w=0.5u l=60.7u                   $ 31.4 k, because at 64 k its own 6 fF would add 40% to the gates
+xri1ap vgq lo_gp1a vss rppd w=0.5u l=60.7u                   $ 31.3 k, because at 64 k its own 6 fF would add 40% to the gates
 xri1an vgq lo_gn1a vss rppd w=0.5u l=60.7u
 xri1bp vgq lo_gp1b vss rppd w=0.5u l=60.7u
 xri1bn vgq lo_gn1b vss rppd w=0.5u l=60.7u
