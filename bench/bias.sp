@@ -3,7 +3,9 @@ ODIRA quad gate bias settling from bias_en, lo_en 75 ns later, code 7 at 125 ns
 .include bench/load.sp
 .param flo=2.44g envd=1.0 lo_start=0
 .include bench/fixture.sp
-.option method=gear reltol=1e-4 klu
+* the power-down start leaves nodes that only leakage defines, and at -40 C the operating point needs a
+* 1 T shunt to ground on every node, as in the top bench; the shunts draw picoamperes
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 
 * enables at vdd_lo levels with 50 ps edges
 .param tbias=10n tlo=85n tcore=135n
