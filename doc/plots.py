@@ -47,9 +47,30 @@ def power_against_code(run, figures_of, target):
         codes = list(model.CODES)
         axes.plot(codes, [figures[f"pout_c{code}_model_dbm"] for code in codes], "-", color=COLOURS[corner], label=f"{corner} model")
         steps = folder(run, "steps", corner)
-        measured = [model.transistor_pout_dbm(steps / f"steps_{code}.txt") for code in (7, 6, 5, 4)]
-        axes.plot([7, 6, 5, 4], measured, "o", color=COLOURS[corner], label=f"{corner} extracted")
+        measured = [model.transistor_pout_dbm(steps / f"steps_{code}.txt") for code in codes]
+        axes.plot(codes, measured, "o", color=COLOURS[corner], label=f"{corner} extracted")
     axes.set_xlabel("gain code")
+    axes.set_ylabel("output power (dBm)")
+    axes.legend(fontsize=7)
+    save(fig, target)
+
+
+def ladder(run, figures_of, target):
+    fig, axes = figure()
+    for corner in CORNERS:
+        figures = figures_of[corner]
+        levels = [(model.COARSE_DB * (7 - code) + fine, figures[f"ladder_c{code}_f{fine}_dbm"])
+                  for code in model.CODES for fine in model.FINES]
+        levels.sort()
+        axes.plot([level for level, _ in levels], [power for _, power in levels], "-", color=COLOURS[corner], label=f"{corner} model")
+
+        # the transistors' own levels: the fine counts at code 7 and the codes at fine 0
+        fine = folder(run, "fine", corner)
+        steps = folder(run, "steps", corner)
+        measured = [(count, model.transistor_pout_dbm(fine / f"fine_{count}.txt")) for count in model.FINES]
+        measured += [(model.COARSE_DB * (7 - code), model.transistor_pout_dbm(steps / f"steps_{code}.txt")) for code in model.CODES[:-1]]
+        axes.plot(*zip(*measured), "o", color=COLOURS[corner], markersize=3, label=f"{corner} extracted")
+    axes.set_xlabel("level, 6 (7 - gain) + fine")
     axes.set_ylabel("output power (dBm)")
     axes.legend(fontsize=7)
     save(fig, target)
@@ -159,6 +180,7 @@ def main():
     try:
         figures_of = {corner: model.evaluate(folder(options.run, "model", corner)) for corner in CORNERS}
         power_against_code(options.run, figures_of, out / "pout_code.png")
+        ladder(options.run, figures_of, out / "ladder.png")
         power_across_band(options.run, figures_of, out / "pout_band.png")
         wake_up(options.run, out / "wakeup.png")
         am_pm(options.run, out / "am_pm.png")
