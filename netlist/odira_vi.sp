@@ -15,45 +15,45 @@ xrdb m5 sn vss rppd w=2u l=3.28u
 xcda sp m0 cap_cmim w=47.8u l=47.8u                       $ 3.4 pF across each half keeps the zero of 0.96 k with 1.63 pF; larger, the path peaks at ss_cold
 xcdb m5 sn cap_cmim w=47.8u l=47.8u
 
-* fine sections, each a count of one 57.6 ohm unit (a half or a quarter is two or four in parallel), sized on
+* fine sections, each a count of one 56.4 ohm unit (a half or a quarter is two or four in parallel), sized on
 * the v/i's dc sweep and the fine bench for about 1 dB a count, because the pair's 2/gm does not track rppd
 * and the first counts lower eta at code 7
 * section 1, 4.25 units
-xu1a m0 u1a vss rppd w=4u l=0.62u
-xu1b u1a u1b vss rppd w=4u l=0.62u
-xu1c u1b u1c vss rppd w=4u l=0.62u
-xu1d u1c u1d vss rppd w=4u l=0.62u
-xu1q u1d n1 vss rppd w=4u l=0.62u m=4
+xu1a m0 u1a vss rppd w=4u l=0.6u
+xu1b u1a u1b vss rppd w=4u l=0.6u
+xu1c u1b u1c vss rppd w=4u l=0.6u
+xu1d u1c u1d vss rppd w=4u l=0.6u
+xu1q u1d n1 vss rppd w=4u l=0.6u m=4
 
 * section 2, 4.5 units
-xu2a n1 u2a vss rppd w=4u l=0.62u
-xu2b u2a u2b vss rppd w=4u l=0.62u
-xu2c u2b u2c vss rppd w=4u l=0.62u
-xu2d u2c u2d vss rppd w=4u l=0.62u
-xu2h u2d n2 vss rppd w=4u l=0.62u m=2
+xu2a n1 u2a vss rppd w=4u l=0.6u
+xu2b u2a u2b vss rppd w=4u l=0.6u
+xu2c u2b u2c vss rppd w=4u l=0.6u
+xu2d u2c u2d vss rppd w=4u l=0.6u
+xu2h u2d n2 vss rppd w=4u l=0.6u m=2
 
 * section 3, 5 units
-xu3a n2 u3a vss rppd w=4u l=0.62u
-xu3b u3a u3b vss rppd w=4u l=0.62u
-xu3c u3b u3c vss rppd w=4u l=0.62u
-xu3d u3c u3d vss rppd w=4u l=0.62u
-xu3e u3d n3 vss rppd w=4u l=0.62u
+xu3a n2 u3a vss rppd w=4u l=0.6u
+xu3b u3a u3b vss rppd w=4u l=0.6u
+xu3c u3b u3c vss rppd w=4u l=0.6u
+xu3d u3c u3d vss rppd w=4u l=0.6u
+xu3e u3d n3 vss rppd w=4u l=0.6u
 
 * section 4, 5.5 units
-xu4a n3 u4a vss rppd w=4u l=0.62u
-xu4b u4a u4b vss rppd w=4u l=0.62u
-xu4c u4b u4c vss rppd w=4u l=0.62u
-xu4d u4c u4d vss rppd w=4u l=0.62u
-xu4e u4d u4e vss rppd w=4u l=0.62u
-xu4h u4e n4 vss rppd w=4u l=0.62u m=2
+xu4a n3 u4a vss rppd w=4u l=0.6u
+xu4b u4a u4b vss rppd w=4u l=0.6u
+xu4c u4b u4c vss rppd w=4u l=0.6u
+xu4d u4c u4d vss rppd w=4u l=0.6u
+xu4e u4d u4e vss rppd w=4u l=0.6u
+xu4h u4e n4 vss rppd w=4u l=0.6u m=2
 
 * section 5, 6 units
-xu5a n4 u5a vss rppd w=4u l=0.62u
-xu5b u5a u5b vss rppd w=4u l=0.62u
-xu5c u5b u5c vss rppd w=4u l=0.62u
-xu5d u5c u5d vss rppd w=4u l=0.62u
-xu5e u5d u5e vss rppd w=4u l=0.62u
-xu5f u5e m5 vss rppd w=4u l=0.62u
+xu5a n4 u5a vss rppd w=4u l=0.6u
+xu5b u5a u5b vss rppd w=4u l=0.6u
+xu5c u5b u5c vss rppd w=4u l=0.6u
+xu5d u5c u5d vss rppd w=4u l=0.6u
+xu5e u5d u5e vss rppd w=4u l=0.6u
+xu5f u5e m5 vss rppd w=4u l=0.6u
 
 * section switches, on while their enable is low; all of one size, 11 ohm at ss, 105 C, vdd 3.0 V with bcs
 * passives, under 5% of the smallest section there, and 8 ohm at tt

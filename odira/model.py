@@ -277,13 +277,28 @@ def differences(path, scale, values):
 
 
 def efficiencies(folder):
-    """eta at each code at fine 0, and at code 7 at each fine count, where the drains swing most."""
+    """eta at each code at fine 0, at code 7 at each fine count, and at codes 6 to 1 at fine 5."""
     folder = Path(folder)
     by_code = {code: switching_efficiency(folder / f"switching_{code}.txt", difference)
                for code, difference in differences(folder / "switching_dc.txt", "code", CODES).items()}
     by_fine = {fine: switching_efficiency(folder / f"switching_7_f{fine}.txt", difference)
                for fine, difference in differences(folder / "switching_fine_dc.txt", "fine", FINES[1:]).items()}
-    return by_code, {0: by_code[7], **by_fine}
+    lowest = {code: switching_efficiency(folder / f"switching_{code}_f{FINES[-1]}.txt", difference)
+              for code, difference in differences(folder / "switching_f5_dc.txt", "code", CODES[:-1]).items()}
+    return by_code, {0: by_code[max(CODES)], **by_fine}, lowest
+
+
+def efficiency_table(by_code, by_fine, lowest):
+    """eta at every code and fine count. Fewer units at each count lower eta at every code, so below code 7,
+    between the measured fine 0 and fine 5, eta follows the shape that code 7 takes over the counts."""
+    top, last = max(CODES), FINES[-1]
+    span = np.log(by_fine[last] / by_fine[0])
+    table = {(top, fine): by_fine[fine] for fine in FINES}
+    for code in CODES[:-1]:
+        for fine in FINES:
+            share = np.log(by_fine[fine] / by_fine[0]) / span if abs(span) > 1e-9 else fine / last
+            table[code, fine] = by_code[code] * (lowest[code] / by_code[code]) ** share
+    return table
 
 
 def losses(path):
@@ -505,13 +520,12 @@ def evaluate(folder):
     folder = Path(folder)
     gains = {fine: gain_curve(folder / f"gain_{fine}.txt") for fine in FINES}
     mirror = mirror_gains(folder / "mirror.txt")
-    efficiency, fine_efficiency = efficiencies(folder)
+    efficiency, fine_efficiency, lowest = efficiencies(folder)
+    eta = efficiency_table(efficiency, fine_efficiency, lowest)
     loss = losses(folder / "loss.txt")
 
-    # eta moves with fine at code 7 only, where the drains swing most; below it, eta at fine 0 serves
     def power_dbm(code, fine=0, envelope=1.0, frequency=CARRIER):
-        eta = fine_efficiency[fine] if code == max(CODES) else efficiency[code]
-        return float(dbm(output_power(gains[fine](envelope), mirror[code], eta, loss(frequency))))
+        return float(dbm(output_power(gains[fine](envelope), mirror[code], eta[code, fine], loss(frequency))))
 
     pmax = power_dbm(7)
     steps = [power_dbm(code) - power_dbm(code - 1) for code in CODES[:0:-1]]
@@ -547,6 +561,8 @@ def evaluate(folder):
         figures[f"eta_c{code}"] = efficiency[code]
     for fine in FINES[1:]:
         figures[f"eta_c7_f{fine}"] = fine_efficiency[fine]
+    for code in CODES[:-1]:
+        figures[f"eta_c{code}_f5"] = lowest[code]
     for fine in FINES:
         figures[f"g_full_f{fine}_ma"] = 1e3 * float(gains[fine](1.0))
     figures["loss_2p44_db"] = loss(CARRIER)

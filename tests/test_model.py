@@ -449,14 +449,19 @@ def test_switching_efficiency_takes_the_delivered_part_only(tmp_path):
 def test_efficiencies_at_each_code_and_at_each_fine_count(tmp_path):
     write_differences(tmp_path / "switching_dc.txt", "code", model.CODES, [10e-3 / 2 ** (7 - code) for code in model.CODES])
     write_differences(tmp_path / "switching_fine_dc.txt", "fine", model.FINES[1:], [8e-3] * 5)
+    write_differences(tmp_path / "switching_f5_dc.txt", "code", model.CODES[:-1], [6e-3 / 2 ** (6 - code) for code in model.CODES[:-1]])
     for code in model.CODES:
         write_switching(tmp_path / f"switching_{code}.txt", 0.8 * 4 / np.pi * 10e-3 / 2 ** (7 - code))
     for fine in model.FINES[1:]:
         write_switching(tmp_path / f"switching_7_f{fine}.txt", (0.8 - 0.01 * fine) * 4 / np.pi * 8e-3)
-    by_code, by_fine = model.efficiencies(tmp_path)
+    for code in model.CODES[:-1]:
+        write_switching(tmp_path / f"switching_{code}_f5.txt", 0.7 * 4 / np.pi * 6e-3 / 2 ** (6 - code))
+    by_code, by_fine, lowest = model.efficiencies(tmp_path)
     assert list(by_code) == list(model.CODES) and list(by_fine) == list(model.FINES)
+    assert list(lowest) == list(model.CODES[:-1])
     assert by_code[1] == pytest.approx(0.8, rel=1e-3) and by_fine[0] == by_code[7]
     assert by_fine[5] == pytest.approx(0.75, rel=1e-3) and by_fine[1] == pytest.approx(0.79, rel=1e-3)
+    assert lowest[2] == pytest.approx(0.7, rel=1e-3)
 
     (tmp_path / "switching_7_f3.txt").unlink()
     with pytest.raises(model.ModelError, match="No such file"):
@@ -464,3 +469,21 @@ def test_efficiencies_at_each_code_and_at_each_fine_count(tmp_path):
     write_differences(tmp_path / "switching_fine_dc.txt", "fine", [1, 2, 3, 4, 6], [8e-3] * 5)
     with pytest.raises(model.ModelError, match="fine"):
         model.efficiencies(tmp_path)
+
+
+def test_eta_below_code_7_takes_code_7s_shape_between_its_own_ends():
+    by_code = {code: 0.8 + 0.01 * code for code in model.CODES}
+    by_fine = {0: by_code[7], 1: 0.85, 2: 0.84, 3: 0.835, 4: 0.832, 5: 0.83}
+    lowest = {code: 0.7 for code in model.CODES[:-1]}
+    table = model.efficiency_table(by_code, by_fine, lowest)
+    assert len(table) == 42
+    assert [table[7, fine] for fine in model.FINES] == [by_fine[fine] for fine in model.FINES]
+    assert table[3, 0] == pytest.approx(0.83) and table[3, 5] == pytest.approx(0.7)
+    share = np.log(0.85 / 0.87) / np.log(0.83 / 0.87)
+    assert table[3, 1] == pytest.approx(0.83 * (0.7 / 0.83) ** share)
+    assert table[6, 1] < table[6, 0] and table[6, 4] > table[6, 5]
+
+    # a code 7 that does not move gives equal shares of the fall
+    flat = {fine: 0.87 for fine in model.FINES}
+    table = model.efficiency_table(by_code, flat, lowest)
+    assert table[3, 1] == pytest.approx(0.83 * (0.7 / 0.83) ** 0.2)

@@ -1,4 +1,4 @@
-ODIRA model characterisation: the LO buffer driving the quad at each gain code, and at each fine count at code 7
+ODIRA model characterisation: the LO buffer driving the quad at each gain code at fine 0, at each fine count at code 7, and at fine 5 below code 7
 .include bench/load.sp
 .param flo=2.44g envd=1.0 code=7 fine=0 force=0 gcm=2.0
 .option method=gear reltol=1e-4 klu
@@ -74,6 +74,44 @@ foreach fine 1 2 3 4 5
   wrdata switching_7_f{$fine}.txt i(vamp_p) i(vamp_n) v(rf_p) v(rf_n)
   destroy all
 end
+
+* codes 6 to 1 at fine 5, whose lower current density lowers eta at every code
+alterparam fine = 5
+foreach code 1 2 3 4 5 6
+  alterparam code = $code
+  alterparam force = 0
+  reset
+  save v(xbias.vgq)
+  op
+  let vgq_idle = v(xbias.vgq)
+  set gcm = "$&vgq_idle"
+  destroy all
+
+  alterparam gcm = $gcm
+  alterparam force = 1
+  reset
+  save i(vamp_p) i(vamp_n)
+  op
+  let current_p = i(vamp_p)
+  let current_n = i(vamp_n)
+  set lp_$code = "$&current_p"
+  set ln_$code = "$&current_n"
+  destroy all
+
+  alterparam force = 0
+  reset
+  save i(vamp_p) i(vamp_n) v(rf_p) v(rf_n)
+  tran 2p 30n 0 10p
+  wrdata switching_{$code}_f5.txt i(vamp_p) i(vamp_n) v(rf_p) v(rf_n)
+  destroy all
+end
+
+setplot new
+let code = vector(6) + 1
+compose idrain_p values ($lp_1) ($lp_2) ($lp_3) ($lp_4) ($lp_5) ($lp_6)
+compose idrain_n values ($ln_1) ($ln_2) ($ln_3) ($ln_4) ($ln_5) ($ln_6)
+setscale code
+wrdata switching_f5_dc.txt idrain_p idrain_n
 
 setplot new
 let fine = vector(5) + 1
