@@ -80,4 +80,9 @@ xd5b m5 f5_n m5 m5 sg13_hv_pmos w=500u l=0.4u ng=50
 xcia ia bias_en_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xcib ib bias_en_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
+* the pair's sources to vss in power-down; left free, the degeneration's 14 pF drifts down on leakage for
+* microseconds, and the dummies' gates on the complementary enables draw that drift from vdd
+xcsp sp bias_en_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xcsn sn bias_en_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+
 .ends odira_vi
