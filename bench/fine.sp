@@ -5,7 +5,8 @@ ODIRA fine steps, fine 0 to 5 at code 7, full-scale envelope at 2.44 GHz
 .include bench/fixture.sp
 .include bench/held.sp
 .include bench/held_fine.sp
-.option method=gear reltol=1e-4 klu
+* trtol of 20 moves the tone by under 0.01 dB and shortens the run by a fifth
+.option method=gear reltol=1e-4 klu trtol=20
 
 .control
 set wr_singlescale

@@ -8,7 +8,8 @@ ODIRA lo feedthrough, zero and full-scale envelope in the same mismatch sample, 
 * some mismatch samples at ss_cold have no operating point at zero envelope without a shunt on every
 * node, and one still had none with 1 T; 10 G brings every sample of the rows to one, draws under 0.4 nA
 * a node and moves a sample's figure by under 0.001 dB
-.option method=gear reltol=1e-4 klu rshunt=1e10
+* trtol of 20 moves a zero-envelope tone near -49 dBc by about 0.1 dB and shortens the run by a fifth
+.option method=gear reltol=1e-4 klu rshunt=1e10 trtol=20
 
 .control
 set wr_singlescale

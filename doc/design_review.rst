@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan against the specification added two cases (S1 and S2). The first whole circuit was then reviewed from its netlists, benches and a clean sign-off run (V1 to V6), and the changes made for that review were reviewed as a changed plan before they were built (W1 to W7, and W8 to W11 for a second change). A filter on the V/I sources' gate bias, added to lower the output noise, was reviewed as a changed plan before it was built (X1 and X2). The plan for the work after the specification was reviewed from the landed design (Y1 to Y7, of which Y1 to Y3 and Y7 belong to the fine step, which is not built yet), and the change to the envelope path was reviewed as a changed plan before it was built (Z1 to Z3). Each finding is listed with the case that fails, its severity, the fix that the design carries and the test or run that covers it. Where the cover is not built yet, the table says so.
+The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan against the specification added two cases (S1 and S2). The first whole circuit was then reviewed from its netlists, benches and a clean sign-off run (V1 to V6), and the changes made for that review were reviewed as a changed plan before they were built (W1 to W7, and W8 to W11 for a second change). A filter on the V/I sources' gate bias, added to lower the output noise, was reviewed as a changed plan before it was built (X1 and X2). The plan for the work after the specification was reviewed from the landed design (Y1 to Y7, of which Y1 to Y3 and Y7 belong to the fine step), and the change to the envelope path was reviewed as a changed plan before it was built (Z1 to Z3). Each finding is listed with the case that fails, its severity, the fix that the design carries and the test or run that covers it. Where the cover is not built yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,21 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - Minor
      - The noise bench adds the bands 20 MHz either side of 2, 4 and 6 times the carrier with the weight of the harmonic that moves each; they add about -165 dBm/Hz.
      - ``noise`` at every corner (stretch row noise).
+   * - Y1
+     - About half of the V/I's effective resistance at full scale is the pair's large-signal 2/gm, which does not track rppd, so sections sized for 5.0 dB at tt give 5.4 dB at ss_cold and 4.6 dB at ff_hot, and the step from code 7 fine 5 to code 6 fine 0 spans 0.13 to 1.34 dB over the corners.
+     - Serious
+     - The sections are counts of one rppd unit, sized on a DC sweep of the V/I into the arrays and then on the fine bench, which showed that eta at code 7 falls as the first counts lower the output. The transistors' fine steps are 0.97 to 1.04 dB at every corner, and the ladder's steps stay within 0.39 to 1.09 dB (see the design notes). The ladder rows are 0.2 to 1.8 dB.
+     - Rows fine_step_1 to fine_step_5 (``fine`` on the extracted core at every corner), ladder_min and ladder_max (model at every corner); ``make crossings`` runs the fine bench at the four hot, low-supply crossings and ``make mismatch`` under 30 samples.
+   * - Y2
+     - At fine 0 every switch is on, about 78 ohm in series with the degeneration at ss, 105 C, wcs, which lowers output power by 0.31 dB there, pout_hot_low from 4.03 to about 3.7 dBm.
+     - Serious
+     - The switches are 1000 um HV PMOS, 7.9 ohm at tt and 11 ohm at ss, 105 C, vdd 3.0 V with bcs passives (under 5% of the smallest section there), and the fixed degeneration is the former 0.96 k less their 39 ohm at tt, in two halves. At fine 0 the V/I's full-scale output is 0.02 to 0.05 dB above the former V/I's at every corner and at ss, 105 C, 3.0 V, wcs, so no output power is lost to the switches.
+     - Row pout_hot_low at fine 0 with the switches in place, on the extracted core.
+   * - Y3
+     - Sub-segments of 4, 2, 1 and 1 units on one gate net would bring the one-net drive fault back: an idle sub-segment loads the net less, so swing and eta rise as the code falls, and the step from code 4 to 3 would be about 5.4 dB at tt and 5.1 dB at ff_hot.
+     - Serious
+     - Each sub-segment has its own output pair, loads, couplers and gate feed, sized so that its gate swing matches segment 8a's within 1% at every corner and at the hot, low-supply point. Scaled exactly 4 to 2 to 1 to 1, the 1-unit parts had 19% less swing, because parasitics that do not shrink with them load their gates (see the design notes).
+     - ``lobuf`` (make lobuf) prints gate swing and eta at codes 7 to 1 at every corner; rows coarse_step_4 to coarse_step_6 at every corner.
    * - Y4
      - A model of delays and static curves cannot give the transistors' two-tone products. The macro under the polar two-tone at tt gave -33.3 dBc at the lower product and -42.3 dBc at the upper with tones 20 MHz apart, where the static model gave -45.6 dBc on both sides. A probe of that run placed the memory in the envelope path itself, not in the bias nodes.
      - Serious
@@ -182,11 +197,16 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - Minor
      - The transistor two-tone runs in its own bench, two_tone_agree, which the planted V/I fault (row im3) does not rerun. A mismatch sample of the model bench characterises only the envelope path and the macro's leak.
      - The CPU and wall time of every whole sign-off run in the design notes.
+   * - Y7
+     - A fine change while awake disturbs the output: the first section's switch has about 2 pF of gate and pushes about 3 pC into the degeneration, which the arrays multiply sixteen times.
+     - Minor
+     - Shorted dummies of half a switch on each end of every switch, on the complementary enable, take back the channel charge, and the sections sit between the halves of the fixed degeneration, where most of what is left is common mode. After fine changes from 0 to 1 at code 7, the output is within 0.1 dB of its final value in 10.2, 7.8 and 13.5 ns at tt, ss_cold and ff_hot (22.5 ns at tt without the dummies).
+     - ``make fine-settle`` (bench fine_settle at every corner), recorded in the design notes and the datasheet.
    * - Z1
      - The first proposal fed the envelope forward through 3 pF of cap_cmim from each envelope input to the opposite array diode. Its zero scales with the V/I's transconductance and not with the diodes' pole, so the fine step, which lowers the transconductance by 5 dB, would over-compensate it: at fine 5 and ss_cold the path peaks by 1.8 and the worse product reaches about -29 dBc (worked on a half-circuit model of the plan).
      - Serious
-     - Not built. A capacitor across the degeneration resistor puts the zero at the resistor's own RC, which the fine sections can keep by carrying capacitors of the same time constant, and it loads neither the envelope inputs nor the diode nodes. It was sized at 1.63 pF after runs at 1.94 pF peaked by 17% at ss_cold.
-     - ``make two-tone`` and the design notes' runs of the envelope path at every corner; the fine step's own rows when it is built.
+     - Not built. A capacitor across the degeneration resistor puts the zero at the resistor's own RC, and it loads neither the envelope inputs nor the diode nodes. It was sized at 1.63 pF after runs at 1.94 pF peaked by 17% at ss_cold. With the fine step it is split into 3.4 pF across each half of the fixed resistor, so the sections are never bridged and at fine 5 the degeneration keeps their resistance at high frequency.
+     - ``make two-tone`` and the design notes' runs of the envelope path at every corner; rows im3 and im3_agree with the fine sections in place.
    * - Z2
      - The plan's sizing rule for a feed-forward capacitor left out the capacitor's own load on the diode node and the half swing that each capacitor sees, so it undersized the capacitor by 1.7 to 3.3 times.
      - Minor

@@ -7,7 +7,8 @@ ODIRA model comparison: the macro's output at code 7, 2.44 GHz, with zero and fu
 .include bench/held_fine.sp
 * the whole macro's operating point can fail at ss_cold when the V/I's currents move (a V/I source
 * drawn a fifth short did), and a 1 T shunt on every node lets it converge; the shunts draw picoamperes
-.option method=gear reltol=1e-4 klu rshunt=1e12
+* trtol of 20 moves the tone by under 0.01 dB and shortens the run by a fifth
+.option method=gear reltol=1e-4 klu rshunt=1e12 trtol=20
 
 * both envelopes in one deck, so that the carrier left at zero envelope and the full output come from
 * one mismatch sample; the lo starts at time zero in both, so their phases compare

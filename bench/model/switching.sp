@@ -1,7 +1,8 @@
 ODIRA model characterisation: the LO buffer driving the quad at each gain code at fine 0, at each fine count at code 7, and at fine 5 below code 7
 .include bench/load.sp
 .param flo=2.44g envd=1.0 code=7 fine=0 force=0 gcm=2.0
-.option method=gear reltol=1e-4 klu
+* trtol of 20 moves eta by about 0.1% and shortens the run by a third
+.option method=gear reltol=1e-4 klu trtol=20
 
 * envelope, 0.8 V common mode
 vep env_ps 0 {0.8+envd/2}
