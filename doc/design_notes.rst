@@ -75,6 +75,77 @@ A pout run at slow NMOS, 105 C, vdd 3.0 V and vdd_lo 1.08 V with wcs passives ga
 
 At vdd_lo 1.08 V the output pairs already run out of headroom at 105 C, so more current there lowers the swing. What was short was the first stage's gain at 105 C. The first stage now takes 6 mA and the output pairs 14 mA, so the buffer still draws 20 mA. Since the output pairs' tails were drawn with 2.5 um fingers, like the small segments', an operating point at tt gives 6.3 mA and 12.9 mA. Widening the V/I pair at equal m did not help there (0.727 against 0.732), because the resistor's corner dominates, so the degeneration was only trimmed to 0.96 k for m = 0.85 at tt. On the extracted core, output power at that crossing is 4.03 dBm (the row pout_hot_low, clean-clone CI run). The first coarse step did not narrow: it is 5.53 dB at ff_hot, where it was 5.49 dB.
 
+**Segment 8b's share scaled 4 to 2 to 1 to 1 left the smallest parts short of swing.**
+Segment 8b is split into sub-segments of 4, 2, 1 and 1 units, each fed only by its own array block (3, 2, 1 and 0), so that the quad's current density stays the same down to code 1. Each has its own output pair, loads, couplers and gate feed. Scaled exactly from 8b's share of 1.6 mA, the 1-unit parts' gates swung 0.469 V at tt against 0.583 V on segment 8a (``lobuf`` on the schematic), because about 6 fF of their gate load does not shrink with them, nearly all of it the 64 k feed resistor's own capacitance, against about 14.5 fF of quad gate. Their pairs and couplers are now sized above the exact ratio, and every part's current times load stays at 8a's 0.79 V, so the output pairs keep their headroom at vdd_lo 1.08 V and 105 C.
+
+.. list-table:: Sub-segment drive (sizes at tt)
+   :header-rows: 1
+
+   * - Sub-segment
+     - Pair
+     - Tail current
+     - Load
+     - Coupler
+     - Gate feed
+   * - 4
+     - 12 um
+     - 0.74 mA
+     - 1.07 k
+     - 0.50 pF
+     - 10.4 k
+   * - 2
+     - 6 um
+     - 0.41 mA
+     - 1.94 k
+     - 0.23 pF
+     - 21.9 k
+   * - 1a, 1b
+     - 4 um each
+     - 0.23 mA each
+     - 3.38 k
+     - 0.17 pF
+     - 31.3 k
+
+The four tails draw 1.61 mA together, as 8a's does, and the output pairs 12.9 mA at tt, as before the split. The gate swing of the part that each code's top block feeds is within 2% of segment 8a's at every corner on the extracted core:
+
+.. list-table:: Gate swing of each code's top part (V, ``signoff sim signoff/odira.toml lobuf``, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - 32, code 7
+     - 16, code 6
+     - 8a, code 5
+     - 4, code 4
+     - 2, code 3
+     - 1a, code 2
+     - 1b, code 1
+   * - tt
+     - 0.568
+     - 0.571
+     - 0.560
+     - 0.551
+     - 0.558
+     - 0.557
+     - 0.557
+   * - ss_cold
+     - 0.556
+     - 0.558
+     - 0.549
+     - 0.540
+     - 0.549
+     - 0.545
+     - 0.545
+   * - ff_hot
+     - 0.526
+     - 0.528
+     - 0.518
+     - 0.514
+     - 0.516
+     - 0.522
+     - 0.522
+
+Eta still rises by 2.6 to 3% from code 5 to code 1 with equal swing. With the drains held at vdd that rise shrinks to 1%, so most of it is the drain swing that also lowers eta at code 7, and the rest comes from the quad's narrower fingers in the small parts (scratch runs of the core at tt). Before the tuning, the step from code 3 to 2 was 6.60 dB at ff_hot (``steps``, schematic), and the lower steps now lie between 5.89 and 5.98 dB at every corner (see the sign-off runs below).
+
 LO buffer common mode
 ---------------------
 
@@ -338,7 +409,7 @@ The whole macro under the polar two-tone at tt gave -33.3 dBc at the lower produ
 Two scratch runs of the 20 MHz two-tone at tt confirmed the cause. With the envelope advanced by 1.45 ns against the LO's phase flips, the products fell from -33.3 and -42.3 dBc to -37.0 and -49.0 dBc. With 3 pF of cap_cmim from each envelope input to the opposite array diode, which supplies the current that charges the mirror gates and widens the path to about 400 MHz at tt, they fell to -38.4 and -47.2 dBc (and to -42.9 and -36.6 dBc, worse side, at ss_cold and ff_hot).
 
 **The feed-forward capacitors would not have survived the fine step.**
-The review of that change (Z1 in the review table) showed that their zero scales with the V/I's transconductance, which the fine step lowers by 5 dB, while the diodes' pole does not, so the path would peak by up to 1.8 at fine 5. They were not built. A capacitor across the degeneration resistor gives a zero at the resistor's own RC instead, which loads neither the envelope inputs nor the diode nodes and which the fine sections can keep by carrying capacitors of the same time constant.
+The review of that change (Z1 in the review table) showed that their zero scales with the V/I's transconductance, which the fine step lowers by 5 dB, while the diodes' pole does not, so the path would peak by up to 1.8 at fine 5. They were not built. A capacitor across the degeneration resistor gives a zero at the resistor's own RC instead, which loads neither the envelope inputs nor the diode nodes. With the fine step it is split across the two halves of the fixed resistor (see Fine step below).
 
 .. list-table:: Worse two-tone product of the whole macro at 20 MHz (dBc, extracted core, scratch runs)
    :header-rows: 1
@@ -424,6 +495,38 @@ The worst sample of the macro is -35.0 dBc, 5 dB inside -30 dBc. The model's fig
 
 **The loft bench gave no figure for some samples at the slow and fast corners.**
 Run with the ten fixed seeds at ss_cold and ff_hot, the loft bench printed nothing for three and four samples, because the 0.05 dB rule for two adjacent windows was applied to a zero-envelope tone 50 to 60 dB under the carrier, which drifted by 0.06 to 0.3 dB. The zero-envelope tone is now settled when its two windows agree within 0.05 dB or when the change between them is 70 dB or more under the same sample's full output; the full output keeps the 0.05 dB rule. One sample at ss_cold then had no operating point at zero envelope, and with a 1 T shunt on every node another one still had none (the first try of the ninth sign-off run failed on it). With 10 G every sample of the three loft rows converges, and a sample's figure moves by under 0.001 dB. The ninth sign-off run gives -42.0 dBc at tt, -43.3 dBc at ss_cold and -41.1 dBc at ff_hot as the worst of ten samples (rows lo_feedthrough and lo_feedthrough_corners). The sign-off notes that some loft runs reached their operating point only through ngspice's transient fallback. Note that the capacitor across the V/I's degeneration is a device of its own, so it moved every later device's mismatch draw and the samples are not those of the eighth run, where the worst at tt was -38.8 dBc.
+
+Fine step
+---------
+
+The fine step lowers the V/I's transconductance in 1 dB counts by switching rppd sections into its degeneration. Five sections lie in series between two halves of the fixed resistor, each shorted by an HV PMOS switch while its enable is low, with a shorted dummy of half a switch on each of its ends on the complementary enable. Each section is a count of one rppd unit (4 um by 0.6 um, 56.4 ohm at tt): 4.25, 4.5, 5, 5.5 and 6 units, a quarter or a half being four or two units in parallel, so that their ratios hold at every corner. The sequencer sets the enables one clock cycle before bias_en at wake-up, so the V/I starts on its final degeneration.
+
+**Sections sized from 1/R would not have given 1 dB at every corner.**
+About half of the V/I's effective resistance at full scale is the pair's large-signal 2/gm, which does not track rppd (Y1 in the review table). A DC sweep of the V/I into the arrays with a resistance added to its degeneration (scratch runs at tt) gave 246, 503, 780, 1085 and 1421 ohm for 0.96 dB a count, so each section is larger than the one before. Sections of 4.5, 4.5, 5, 5.5 and 6 units of 57.6 ohm then gave 4.85 dB over the five counts at tt, 5.03 dB at ss_cold and 4.57 dB at ff_hot in the same sweep.
+
+**The first counts lowered eta at code 7.**
+On that first cut the fine bench gave 1.062, 1.043, 0.996, 0.990 and 0.969 dB at tt (schematic core), up to 0.07 dB more than the DC sweep, because eta falls as fewer units of current flow through the quad: at code 7 from 0.776 at fine 0 to 0.753 at fine 5, at tt (model bench). Sections 1 and 2 were shortened by a quarter unit each. On the extracted core the steps were then 1.03, 1.01, 1.03, 1.01 and 0.99 dB at tt and up to 1.064 dB at ss_cold, which put the smallest step of the ladder at 0.30 dB at ss_cold, so the unit was shortened from 0.62 to 0.6 um (2.3% less).
+
+**Eta falls with fine at every code, more than at code 7.**
+The model first took eta at fine 0 alone below code 7, and its ladder's largest step was 1.45 dB at ff_hot. Switching runs of the LO buffer and core at tt (scratch) gave eta falling by 0.34, 0.33 and 0.26 dB from fine 0 to fine 5 at codes 6, 4 and 1, against 0.26 dB at code 7, so the model missed about 0.3 dB of each lower code's fine range. The model now takes eta at each fine count at code 7 and at fine 5 at every other code, and below code 7 it follows code 7's shape between the two ends. Its largest step fell to 1.09 dB at ff_hot.
+
+**Sections beside one end of the degeneration changed the envelope path.**
+The first cut placed the sections between sp and the fixed resistor, on the side that sits higher with a positive envelope, for the switches' gate drive. Their gate and junction capacitance, about 6 pF, then hung on one side of the degeneration, and the model's fit of the envelope path at level 0.2 missed the AC run by 0.061 against its limit of 0.03 (model bench at tt, schematic). The sections now sit between two halves of the fixed resistor, where the differential signal is zero at fine 0, and the capacitor across the degeneration is split into 3.4 pF across each half, which keeps the zero of 0.96 k with 1.63 pF and never spans a section. The envelope path's bandwidth at zero envelope came back to 283 MHz at tt (model bench, schematic).
+
+**The split capacitor moved the model's two-tone by 1 dB.**
+Row im3_agree went from -0.44, -0.33 and -0.47 dB in the ninth sign-off run to -1.52, -1.71 and -1.17 dB at tt, ss_cold and ff_hot (scratch two_tone_agree runs before the decks' trtol changed). Scratch runs at tt placed the change in the V/I. With the former V/I and every other block as now, the row read -0.48 dB. Without the dummies it read -1.43 dB, and with one 1.71 pF capacitor across the whole degeneration in place of the two halves' capacitors it read -0.62 dB, while the macro's worse product moved only from -37.30 to -37.19 dBc. The fitted zeros and poles differ by a few MHz between these cases, and the model's product is that sensitive to them. One capacitor across the whole degeneration would also span the sections and put its zero at 41 MHz at fine 5, about a threefold rise ahead of the diodes' pole, so the split capacitor stays and the row keeps a margin of about 0.3 dB at ss_cold. The macro's own worse product at 20 MHz is now -37.3, -40.3 and -35.8 dBc at tt, ss_cold and ff_hot, against -37.8, -41.0 and -36.3 dBc before the fine step.
+
+**The switches' on-resistance costs no output power.**
+At fine 0 every switch is on (Y2 in the review table). The switches are 1000 um wide, 7.9 ohm at tt and 11.0 ohm at ss, 105 C, vdd 3.0 V with bcs passives, which is 4.9% of section 1 there. 840 um gave 13.1 ohm, 5.5%. These figures come from operating points of the V/I into the arrays at full-scale envelope (scratch runs). Each half of the fixed resistor is 0.46 k, the former 0.96 k less the switches' 39 ohm at tt. The V/I's full-scale output current at fine 0 is then 0.036, 0.052 and 0.015 dB above the former V/I's at tt, ss_cold and ff_hot, and 0.04 dB above it at ss, 105 C, 3.0 V, wcs (same runs), so the switches cost no output power. Row pout_hot_low, taken at fine 0, reads 4.62, 4.06 and 5.00 dBm on the extracted core, against 4.60, 4.03 and 4.99 dBm in the ninth sign-off run.
+
+**Power-down drew the sections' drift through the dummies' gates.**
+The first pdown run with the fine step at ss_cold, 105 C gave 3.37 and 2.60 uA in its two windows, so it reported no current. The pair's sources and the sections float in power-down, and with about 14 pF on them they drifted down on leakage (sp from 0.99 V at 150 ns to 0.81 V at 395 ns). The dummies' gates, at vdd on the complementary enables, drew that drift from vdd through their own capacitance. Small HV NMOS now clamp sp and sn to vss while bias_en is low, and pdown reads 0.025, 0.46 and 1.98 uA at ss_cold, tt and ff_hot (``pdown``, extracted core), against 0.031, 0.46 and 1.95 uA in the ninth sign-off run. The wake-up from the clamped state is 225.8, 226.2 and 230.7 ns (``top``), one clock cycle later than before because of the fine enables' lead.
+
+**A fine change settles in about 10 ns.**
+The switches' channel charge would be multiplied sixteen times by the arrays (Y7 in the review table). With the dummies and the sections between the fixed halves, where most of that charge is common mode, the output settles within 0.1 dB of its final value 10.2, 7.8 and 13.5 ns after f1 rises at code 7 at tt, ss_cold and ff_hot (``make fine-settle``, extracted core). Without the dummies it took 22.5 ns at tt (scratch run).
+
+**The five new level shifters made every macro transient 70% slower.**
+The macro's circuit grew from 2582 to 3952 equations, and a 37 ns transient of the pout bench at tt from 40 to 60 s (scratch runs of one transient). Each HV MOS adds 8 equations in the kit's model and each rppd 6, and the fourteen level shifters hold 2240 of the 3952, about two thirds of the run time. trtol of 20, which the top bench already used, now serves the pout, steps, fine and loft benches, the model's comparison transient and its switching deck. It moves the output tone by under 0.01 dB, a step by under 0.003 dB, eta by about 0.1% and a zero-envelope tone near -49 dBc by about 0.1 dB (scratch runs at tt and ss_cold), and shortens those runs by a fifth to a third. The two-tone decks keep the default, because trtol of 20 moved the macro's 20 MHz product by 0.15 dB.
 
 Sequencer layout
 ----------------
