@@ -11,7 +11,7 @@ include mk/crossings.mk
 include mk/mismatch.mk
 include mk/stress.mk
 
-.PHONY: all packages test signoff network bias lobuf powerup model fine-settle flow two-tone two-tone-mismatch plots clean
+.PHONY: all packages test signoff network bias lobuf powerup model ladder fine-settle flow two-tone two-tone-mismatch plots clean
 
 all: rtl
 
@@ -35,7 +35,7 @@ signoff: packages rtl extracted
 	exit $$status
 
 # block benches and the model, one at a time; results go to build/signoff/odira.sim.BENCH
-network bias lobuf powerup model: rtl extracted
+network bias lobuf powerup model ladder: rtl extracted
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner || exit 1; done
 
 # the output's settling after fine steps from 0 to 1 while awake, for the datasheet

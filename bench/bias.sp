@@ -51,6 +51,8 @@ rf5n fine_ln f5_ln 100
 .control
 set wr_singlescale
 set wr_vecnames
+* 13 significant digits in wrdata, so that time points a step cut apart stay apart in the record
+set numdgt=12
 save v(xdut.xbias.vgq) v(xdut.lo_gp32) v(xdut.lo_gn32) v(xdut.lo_gp1b) v(xdut.lo_gn1b) v(out) v(xdut.icm)
 + v(xdut.xlobuf.in2p) v(xdut.xlobuf.in2n) v(xdut.vp) v(xdut.xbias.vpd)
 tran 2p 300n 0 10p

@@ -11,6 +11,8 @@ ODIRA fine steps, fine 0 to 5 at code 7, full-scale envelope at 2.44 GHz
 .control
 set wr_singlescale
 set wr_vecnames
+* 13 significant digits in wrdata, so that time points a step cut apart stay apart in the record
+set numdgt=12
 
 alterparam fine=0
 reset

@@ -26,6 +26,8 @@ rf5n f_high f5_ln 100
 .control
 set wr_singlescale
 set wr_vecnames
+* 13 significant digits in wrdata, so that time points a step cut apart stay apart in the record
+set numdgt=12
 save v(out) v(f1_l)
 tran 2p 100n 0 10p
 wrdata fine_settle.txt v(out) v(f1_l)

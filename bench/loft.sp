@@ -14,6 +14,8 @@ ODIRA lo feedthrough, zero and full-scale envelope in the same mismatch sample, 
 .control
 set wr_singlescale
 set wr_vecnames
+* 13 significant digits in wrdata, so that time points a step cut apart stay apart in the record
+set numdgt=12
 
 alterparam envd=0
 reset

@@ -11,6 +11,8 @@ ODIRA output power and supply power at three frequencies, code 7, full-scale env
 .control
 set wr_singlescale
 set wr_vecnames
+* 13 significant digits in wrdata, so that time points a step cut apart stay apart in the record
+set numdgt=12
 
 alterparam flo=2.40g
 reset

@@ -1,4 +1,4 @@
-ODIRA coarse steps, codes 7 to 1, full-scale envelope at 2.44 GHz
+ODIRA coarse steps, codes 7 to 4, full-scale envelope at 2.44 GHz
 .include netlist/odira.sp
 .include bench/load.sp
 .param flo=2.44g envd=1.0 code=7 fine=0 bias_on=1 lo_on=1 lo_start=0
@@ -11,6 +11,8 @@ ODIRA coarse steps, codes 7 to 1, full-scale envelope at 2.44 GHz
 .control
 set wr_singlescale
 set wr_vecnames
+* 13 significant digits in wrdata, so that time points a step cut apart stay apart in the record
+set numdgt=12
 
 alterparam code=7
 reset
@@ -38,26 +40,5 @@ reset
 save v(out)
 tran 2p 37n 0 10p
 wrdata steps_4.txt v(out)
-destroy all
-
-alterparam code=3
-reset
-save v(out)
-tran 2p 37n 0 10p
-wrdata steps_3.txt v(out)
-destroy all
-
-alterparam code=2
-reset
-save v(out)
-tran 2p 37n 0 10p
-wrdata steps_2.txt v(out)
-destroy all
-
-alterparam code=1
-reset
-save v(out)
-tran 2p 37n 0 10p
-wrdata steps_1.txt v(out)
 .endc
 .end

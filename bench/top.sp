@@ -39,6 +39,8 @@ xseq clk rst_n en gain0 gain1 gain2 fine0 fine1 fine2 bias_en_l bias_en_ln lo_en
 .control
 set wr_singlescale
 set wr_vecnames
+* 13 significant digits in wrdata, so that time points a step cut apart stay apart in the record
+set numdgt=12
 save v(out) v(en) v(ready) v(core_en) v(bias_en_l) v(lo_en_l) v(xdut.lo_gp32) v(xdut.lo_gn32) v(xdut.xbias.vgq)
 tran 2p 295n 0 20p
 let gate_cm = (v(xdut.lo_gp32)+v(xdut.lo_gn32))/2

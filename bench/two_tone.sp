@@ -11,6 +11,8 @@ ODIRA two-tone polar envelope at code 7, peak 6 dB below full scale, 2.44 GHz
 .control
 set wr_singlescale
 set wr_vecnames
+* 13 significant digits in wrdata, so that time points a step cut apart stay apart in the record
+set numdgt=12
 save v(out)
 tran 2p 130n 0 10p
 wrdata two_tone.txt v(out)

@@ -46,6 +46,8 @@ vsense_n vdd rf_n 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* 13 significant digits in wrdata, so that time points a step cut apart stay apart in the record
+set numdgt=12
 
 save v(envd) i(vamp_a) i(vamp_b) i(vsense_p) i(vsense_n) v(xbias.vgq)
 dc vsweep -1.0 1.0 0.01

@@ -40,14 +40,18 @@ def save(fig, target):
     print(f"plots: wrote {target}")
 
 
+def steps_record(run, corner, code):
+    """The steps bench holds codes 7 to 4 and the steps_low bench codes 4 to 1."""
+    return folder(run, "steps" if code >= 4 else "steps_low", corner) / f"steps_{code}.txt"
+
+
 def power_against_code(run, figures_of, target):
     fig, axes = figure()
     for corner in CORNERS:
         figures = figures_of[corner]
         codes = list(model.CODES)
         axes.plot(codes, [figures[f"pout_c{code}_model_dbm"] for code in codes], "-", color=COLOURS[corner], label=f"{corner} model")
-        steps = folder(run, "steps", corner)
-        measured = [model.transistor_pout_dbm(steps / f"steps_{code}.txt") for code in codes]
+        measured = [model.transistor_pout_dbm(steps_record(run, corner, code)) for code in codes]
         axes.plot(codes, measured, "o", color=COLOURS[corner], label=f"{corner} extracted")
     axes.set_xlabel("gain code")
     axes.set_ylabel("output power (dBm)")
@@ -66,9 +70,8 @@ def ladder(run, figures_of, target):
 
         # the transistors' own levels: the fine counts at code 7 and the codes at fine 0
         fine = folder(run, "fine", corner)
-        steps = folder(run, "steps", corner)
         measured = [(count, model.transistor_pout_dbm(fine / f"fine_{count}.txt")) for count in model.FINES]
-        measured += [(model.COARSE_DB * (7 - code), model.transistor_pout_dbm(steps / f"steps_{code}.txt")) for code in model.CODES[:-1]]
+        measured += [(model.COARSE_DB * (7 - code), model.transistor_pout_dbm(steps_record(run, corner, code))) for code in model.CODES[:-1]]
         axes.plot(*zip(*measured), "o", color=COLOURS[corner], markersize=3, label=f"{corner} extracted")
     axes.set_xlabel("level, 6 (7 - gain) + fine")
     axes.set_ylabel("output power (dBm)")
@@ -179,8 +182,9 @@ def main():
     out = Path(options.out)
     try:
         figures_of = {corner: model.evaluate(folder(options.run, "model", corner)) for corner in CORNERS}
-        power_against_code(options.run, figures_of, out / "pout_code.png")
-        ladder(options.run, figures_of, out / "ladder.png")
+        ladder_of = {corner: model.ladder_figures(folder(options.run, "ladder", corner)) for corner in CORNERS}
+        power_against_code(options.run, ladder_of, out / "pout_code.png")
+        ladder(options.run, ladder_of, out / "ladder.png")
         power_across_band(options.run, figures_of, out / "pout_band.png")
         wake_up(options.run, out / "wakeup.png")
         am_pm(options.run, out / "am_pm.png")

@@ -5,7 +5,7 @@ crossing_field = $(word $(1),$(subst :, ,$(filter $(2):%,$(CROSSINGS))))
 CROSSINGS_HOT_LOW = ss_105_3v0_wcs sf_105_3v0_wcs ff_105_3v0_wcs ss_105_3v0_bcs
 CROSSINGS_BUILD = build/crossings
 CROSSING_BLOCK_BENCHES = lobuf bias vi powerup
-CROSSING_MACRO_BENCHES = pout steps top fine
+CROSSING_MACRO_BENCHES = pout steps steps_low top fine
 CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BLOCK_BENCHES),$(firstword $(subst :, ,$(crossing)))/$(bench))) \
 	$(foreach crossing,$(CROSSINGS_HOT_LOW),$(foreach bench,$(CROSSING_MACRO_BENCHES),$(crossing)/$(bench)))
 
@@ -15,7 +15,8 @@ NEEDS_bias = vgq_final vgq_at_lo cm32_at_core
 NEEDS_vi = m_full m_half
 NEEDS_powerup = ipu_vdd_first_ma ipu_vdd_lo_first_ma
 NEEDS_pout = pout_dbm flat_db pdc_mw
-NEEDS_steps = step1_db step2_db step3_db step4_db step5_db step6_db
+NEEDS_steps = step1_db step2_db step3_db
+NEEDS_steps_low = step4_db step5_db step6_db
 NEEDS_fine = step1_db step2_db step3_db step4_db step5_db
 NEEDS_top = wake_ns pout_dbm
 

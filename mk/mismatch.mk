@@ -1,7 +1,8 @@
 MISMATCH_SEEDS = $(shell seq 1 30)
-MISMATCH_BENCHES = steps pout fine
-MISMATCH_FIGURES = $(foreach index,1 2 3 4 5 6,steps.step$(index)_db) pout_dbm $(foreach index,1 2 3 4 5,fine.step$(index)_db)
-MISMATCH_NEEDS_steps = step1_db step2_db step3_db step4_db step5_db step6_db
+MISMATCH_BENCHES = steps steps_low pout fine
+MISMATCH_FIGURES = $(foreach index,1 2 3,steps.step$(index)_db) $(foreach index,4 5 6,steps_low.step$(index)_db) pout_dbm $(foreach index,1 2 3 4 5,fine.step$(index)_db)
+MISMATCH_NEEDS_steps = step1_db step2_db step3_db
+MISMATCH_NEEDS_steps_low = step4_db step5_db step6_db
 MISMATCH_NEEDS_pout = pout_dbm
 MISMATCH_NEEDS_fine = step1_db step2_db step3_db step4_db step5_db
 MISMATCH_BUILD = build/mismatch

@@ -243,11 +243,13 @@ def run_pout(options):
 
 
 def run_steps(options):
-    """The fall in power from each record to the next, in the order given."""
+    """The fall in power from each record to the next, in the order given, numbered from --first."""
     if len(options.files) < 2:
         raise MeasureError(f"at least 2 files needed, {len(options.files)} given")
+    if options.first < 1:
+        raise MeasureError(f"the first step is numbered {options.first}, not from 1 up")
     power = [settled_power_of(options, name) for name in options.files]
-    return {f"step{index + 1}_db": power[index] - power[index + 1] for index in range(len(power) - 1)}
+    return {f"step{index + options.first}_db": power[index] - power[index + 1] for index in range(len(power) - 1)}
 
 
 def run_loft(options):
@@ -312,6 +314,7 @@ def parser():
 
     steps = commands.add_parser("steps")
     tone_options(steps, [f"steps_{code}.txt" for code in range(7, 0, -1)], periods=20)
+    steps.add_argument("--first", type=int, default=1, help="the number of the first step, from the first file to the second")
     steps.set_defaults(run=run_steps)
 
     loft = commands.add_parser("loft")

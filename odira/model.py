@@ -29,7 +29,8 @@ LEVEL_SETTLED = 1e-3
 RESPONSE_BAND = 500e6
 RESPONSE_FIT = 0.03
 LEAK_PHASES = 72
-DECKS = ("model/transfer", "model/switching", "model/levels", "model/network", "model/noise", "model/pout")
+DECKS = ("model/transfer", "model/switching_top", "model/levels", "model/network", "model/noise", "model/pout")
+LADDER_DECKS = ("model/transfer", "model/switching", "model/network")
 MISMATCH_DECKS = ("model/transfer", "model/levels", "model/pout")
 AGREE_DECKS = ("model/transfer", "model/levels", "two_tone")
 
@@ -516,24 +517,29 @@ def mismatch_figures(folder):
     return figures
 
 
-def evaluate(folder):
+def top_efficiency(folder):
+    """eta at code 7 and fine 0, from the switching deck that runs that setting alone."""
     folder = Path(folder)
-    gains = {fine: gain_curve(folder / f"gain_{fine}.txt") for fine in FINES}
+    difference = differences(folder / "switching_top_dc.txt", "code", (max(CODES),))[max(CODES)]
+    return switching_efficiency(folder / f"switching_{max(CODES)}.txt", difference)
+
+
+def evaluate(folder):
+    """The model at code 7: maximum power across the band against the macro's own, IM3, and noise."""
+    folder = Path(folder)
+    gain = gain_curve(folder / "gain_0.txt")
     mirror = mirror_gains(folder / "mirror.txt")
-    efficiency, fine_efficiency, lowest = efficiencies(folder)
-    eta = efficiency_table(efficiency, fine_efficiency, lowest)
+    efficiency = top_efficiency(folder)
     loss = losses(folder / "loss.txt")
+    top = max(CODES)
 
-    def power_dbm(code, fine=0, envelope=1.0, frequency=CARRIER):
-        return float(dbm(output_power(gains[fine](envelope), mirror[code], eta[code, fine], loss(frequency))))
+    def power_dbm(frequency=CARRIER):
+        return float(dbm(output_power(gain(1.0), mirror[top], efficiency, loss(frequency))))
 
-    pmax = power_dbm(7)
-    steps = [power_dbm(code) - power_dbm(code - 1) for code in CODES[:0:-1]]
-    levels = ladder({(code, fine): power_dbm(code, fine) for code in CODES for fine in FINES})
-    rungs = ladder_steps(levels)
-    band = [power_dbm(7, frequency=frequency) for frequency in (2.40e9, 2.44e9, 2.48e9)]
+    pmax = power_dbm()
+    band = [power_dbm(frequency) for frequency in (2.40e9, 2.44e9, 2.48e9)]
     baseband, carrier = noise_densities(folder / "noise.txt")
-    noise = folded_noise_mw_hz(baseband, carrier, efficiency[7], loss(CARRIER + OFFSET))
+    noise = folded_noise_mw_hz(baseband, carrier, efficiency, loss(CARRIER + OFFSET))
 
     figures = mismatch_figures(folder)
     transistors = figures["pout_transistors_dbm"]
@@ -542,22 +548,41 @@ def evaluate(folder):
         "pmax_model_dbm": pmax,
         "pmin_band_model_dbm": min(band),
         "flat_model_db": max(band) - min(band),
-        "worst_step_model_db": worst_step_error(steps),
         "noise_estimate_dbm_hz": 10 * np.log10(noise),
-        "ladder_min_db": min(rungs),
-        "ladder_max_db": max(rungs),
+        f"eta_c{top}": efficiency,
+        "loss_2p44_db": loss(CARRIER),
     })
+    for frequency, power in zip(("2p40", "2p44", "2p48"), band):
+        figures[f"pout_{frequency}_model_dbm"] = power
+    for code in CODES:
+        figures[f"mirror_c{code}"] = mirror[code]
+    return figures
+
+
+def ladder_figures(folder):
+    """The model at every gain code and fine count: the coarse and fine steps and the 42-level ladder."""
+    folder = Path(folder)
+    gains = {fine: gain_curve(folder / f"gain_{fine}.txt") for fine in FINES}
+    mirror = mirror_gains(folder / "mirror.txt")
+    efficiency, fine_efficiency, lowest = efficiencies(folder)
+    eta = efficiency_table(efficiency, fine_efficiency, lowest)
+    loss = losses(folder / "loss.txt")
+
+    def power_dbm(code, fine=0):
+        return float(dbm(output_power(gains[fine](1.0), mirror[code], eta[code, fine], loss(CARRIER))))
+
+    steps = [power_dbm(code) - power_dbm(code - 1) for code in CODES[:0:-1]]
+    levels = ladder({(code, fine): power_dbm(code, fine) for code in CODES for fine in FINES})
+    rungs = ladder_steps(levels)
+    figures = {"ladder_min_db": min(rungs), "ladder_max_db": max(rungs), "worst_step_model_db": worst_step_error(steps)}
     for index, step in enumerate(steps, 1):
         figures[f"step{index}_model_db"] = step
     for fine in FINES[1:]:
         figures[f"fine_step{fine}_model_db"] = power_dbm(7, fine - 1) - power_dbm(7, fine)
     for code, fine, power in levels:
         figures[f"ladder_c{code}_f{fine}_dbm"] = power
-    for frequency, power in zip(("2p40", "2p44", "2p48"), band):
-        figures[f"pout_{frequency}_model_dbm"] = power
     for code in CODES:
         figures[f"pout_c{code}_model_dbm"] = power_dbm(code)
-        figures[f"mirror_c{code}"] = mirror[code]
         figures[f"eta_c{code}"] = efficiency[code]
     for fine in FINES[1:]:
         figures[f"eta_c7_f{fine}"] = fine_efficiency[fine]
@@ -565,7 +590,6 @@ def evaluate(folder):
         figures[f"eta_c{code}_f5"] = lowest[code]
     for fine in FINES:
         figures[f"g_full_f{fine}_ma"] = 1e3 * float(gains[fine](1.0))
-    figures["loss_2p44_db"] = loss(CARRIER)
     return figures
 
 
@@ -615,12 +639,15 @@ def simulate(folder, root, decks):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m odira.model")
     parser.add_argument("--agree", action="store_true", help="the two-tone agreement with the macro's own run, not the whole model")
+    parser.add_argument("--ladder", action="store_true", help="the steps and the power ladder over every gain code and fine count")
     parser.add_argument("--sample", action="store_true", default=bool(os.environ.get("SIGNOFF_SEED")),
                         help="a mismatch sample, which characterises only the envelope path and the macro's leak")
     parser.add_argument("--folder", help="evaluate the records already in this folder, without simulating")
     options = parser.parse_args(arguments)
     if options.agree:
         decks, figures_of = AGREE_DECKS, agreement
+    elif options.ladder:
+        decks, figures_of = LADDER_DECKS, ladder_figures
     elif options.sample:
         decks, figures_of = MISMATCH_DECKS, mismatch_figures
     else:

@@ -159,6 +159,18 @@ def test_fine_steps_of_one_db(folder, capsys):
         assert value == pytest.approx(1.0, abs=0.01)
 
 
+def test_lower_steps_numbered_from_first(folder, capsys):
+    names = [f"steps_{code}.txt" for code in range(4, 0, -1)]
+    for name, amplitude in zip(names, (1.0, 0.5, 0.5, 0.125)):
+        record(folder / name, v_out=sine(amplitude))
+    found = figures(capsys, ["steps", "--first", "4", "--files", *names])
+    assert sorted(found) == ["step4_db", "step5_db", "step6_db"]
+    assert found["step4_db"] == pytest.approx(6.02, abs=0.01)
+    assert found["step5_db"] == pytest.approx(0.0, abs=0.01)
+    assert found["step6_db"] == pytest.approx(12.04, abs=0.01)
+    assert "numbered 0" in failure(capsys, ["steps", "--first", "0", "--files", *names])
+
+
 def test_steps_need_two_records(folder, capsys):
     record(folder / "steps_7.txt", v_out=sine(1.0))
     assert "at least 2 files" in failure(capsys, ["steps", "--files", "steps_7.txt"])

@@ -446,6 +446,18 @@ def test_switching_efficiency_takes_the_delivered_part_only(tmp_path):
         model.switching_efficiency(record, 10e-3)
 
 
+def test_top_efficiency_reads_code_7_alone(tmp_path):
+    write_differences(tmp_path / "switching_top_dc.txt", "code", [7], [10e-3])
+    write_switching(tmp_path / "switching_7.txt", 0.8 * 4 / np.pi * 10e-3)
+    assert model.top_efficiency(tmp_path) == pytest.approx(0.8, rel=1e-3)
+    write_differences(tmp_path / "switching_top_dc.txt", "code", [6], [10e-3])
+    with pytest.raises(model.ModelError, match="code"):
+        model.top_efficiency(tmp_path)
+    (tmp_path / "switching_top_dc.txt").unlink()
+    with pytest.raises(model.ModelError, match="No such file"):
+        model.top_efficiency(tmp_path)
+
+
 def test_efficiencies_at_each_code_and_at_each_fine_count(tmp_path):
     write_differences(tmp_path / "switching_dc.txt", "code", model.CODES, [10e-3 / 2 ** (7 - code) for code in model.CODES])
     write_differences(tmp_path / "switching_fine_dc.txt", "fine", model.FINES[1:], [8e-3] * 5)

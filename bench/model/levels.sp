@@ -17,6 +17,8 @@ ven env_ns 0 pwl(0n 0.8 20n 0.8 20.2n 0.7875 32n 0.7875 32.2n 0.775 44n 0.775 44
 .control
 set wr_singlescale
 set wr_vecnames
+* 13 significant digits in wrdata, so that time points a step cut apart stay apart in the record
+set numdgt=12
 save v(env_ps) v(env_ns) i(vamp_p) i(vamp_n) v(lp) v(ln) v(lo_gp32) v(lo_gn32)
 tran 2p 164n 0 10p
 wrdata levels.txt v(env_ps) v(env_ns) i(vamp_p) i(vamp_n) v(lp) v(ln) v(lo_gp32) v(lo_gn32)

@@ -13,6 +13,8 @@ rport out 0 50
 .control
 set wr_singlescale
 set wr_vecnames
+* 13 significant digits in wrdata, so that time points a step cut apart stay apart in the record
+set numdgt=12
 ac lin 5 2.40g 2.48g
 let loss = 10*log10((0.5*200) / (mag(v(out))^2/(2*50)))
 let hertz = real(frequency)

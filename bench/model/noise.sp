@@ -14,6 +14,8 @@ rread read 0 1 noisy=0
 .control
 set wr_singlescale
 set wr_vecnames
+* 13 significant digits in wrdata, so that time points a step cut apart stay apart in the record
+set numdgt=12
 
 op
 let vgq = v(xbias.vgq)

@@ -15,6 +15,8 @@ ODIRA model comparison: the macro's output at code 7, 2.44 GHz, with zero and fu
 .control
 set wr_singlescale
 set wr_vecnames
+* 13 significant digits in wrdata, so that time points a step cut apart stay apart in the record
+set numdgt=12
 
 alterparam envd=0
 reset

@@ -12,6 +12,8 @@ ven env_ns 0 {0.8-envd/2}
 .control
 set wr_singlescale
 set wr_vecnames
+* 13 significant digits in wrdata, so that time points a step cut apart stay apart in the record
+set numdgt=12
 
 * per code: vgq with the lo off, the arrays' output currents with every quad gate forced to one
 * side, then the lo buffer driving the quad

@@ -67,6 +67,8 @@ vsense_n vdd rf_n 0
 .control
 set wr_singlescale
 set wr_vecnames
+* 13 significant digits in wrdata, so that time points a step cut apart stay apart in the record
+set numdgt=12
 
 * v/i transfer at code 7 over the envelope's range, at each fine count
 foreach fine 0 1 2 3 4 5
