@@ -9,20 +9,20 @@ Block diagram
 ::
 
    env_p/env_n --> odira_vi --ia,ib--> odira_core --rf_p/rf_n--> chokes + balun (off chip) --> 50 ohm
-                   V/I pair, rppd      arrays A, B, quad segments 32/16/8/8
+                   V/I pair, rppd      arrays A, B, quad segments 32/16/8a/4/2/1a/1b
                        ^                    ^ quad gates (ac-coupled, vgq bias)
    iref 25 uA --> odira_bias ---------------+
                        |                    |
    lo_p/lo_n ----------+---------------> odira_lobuf (vdd_lo)
                        |
-   clk, rst_n, en, gain[2:0] --> odira_seq --> level shifters --> enables at vdd
+   clk, rst_n, en, gain[2:0], fine[2:0] --> odira_seq --> 14 level shifters --> enables at vdd
 
 The switching core (arrays and quad) is drawn as one common-centroid layout, shown below. The other blocks are schematics.
 
 .. figure:: odira_core_layout.png
    :width: 60%
 
-   Drawn core, 163 x 194 um (layout script of the drawn core, rendered from its GDS).
+   Drawn core, 163 x 236 um (layout script of the drawn core, rendered from its GDS).
 
 Pins
 ----
@@ -57,6 +57,9 @@ Analog macro (cell ``odira``):
    * - blk0_l ... blk6_l, blk0_ln ... blk6_ln
      - input
      - Array block enables and their complements at vdd_lo levels
+   * - f1_l ... f5_l, f1_ln ... f5_ln
+     - input
+     - Fine enables and their complements at vdd_lo levels; f_k high switches the k-th section into the V/I's degeneration
    * - vdd
      - supply
      - 3.0 to 3.6 V, quad, arrays, V/I, bias and level shifters
@@ -88,9 +91,12 @@ Sequencer (cell ``odira_seq``, kit standard cells at vdd_lo):
    * - gain[2:0]
      - input
      - Gain code 0 to 7; must change synchronously with clk
-   * - bias_en, lo_en, blk[6:0]
+   * - fine[2:0]
+     - input
+     - Fine count 0 to 5, each count 1 dB lower; 6 and 7 act as 5; must change synchronously with clk
+   * - bias_en, lo_en, blk[6:0], f[5:1]
      - output
-     - Enables, through the level shifters
+     - Enables, through the level shifters; f[5:1] is fine as a thermometer code, low in power-down
    * - core_en
      - output
      - High while the core's blocks are enabled
@@ -151,7 +157,7 @@ The chip must take en low and wait for the sequencer to drop bias_en before it r
 Gain code
 ---------
 
-Code c enables blocks 0 to c-1 of both arrays. The input diode of each array is 4 units, so the mirror gain N is the enabled units over 4, and every step is nominally 6.02 dB. The quad is split into segments of 32, 16, 8 and 8 units, and each block feeds only its own segment.
+Code c enables blocks 0 to c-1 of both arrays. The input diode of each array is 4 units, so the mirror gain N is the enabled units over 4, and every step is nominally 6.02 dB. The quad is split into segments of 32, 16 and 8 units (8a) and sub-segments of 4, 2, 1 and 1 units (4, 2, 1a and 1b), and each block feeds only its own segment, which the LO buffer drives through a pair of its own.
 
 .. list-table::
    :header-rows: 1
@@ -179,67 +185,279 @@ Code c enables blocks 0 to c-1 of both arrays. The input diode of each array is 
      - blk0
      - 1
      - 0.25
-     - 0.249
-     - -24.5
-     - -24.6
-     - -25.0
-     - 8b
+     - 0.246
+     - -27.3
+     - -26.8
+     - -28.9
+     - 1b
    * - 2
      - blk0 to blk1
      - 2
      - 0.5
-     - 0.497
-     - -19.1
-     - -19.1
-     - -19.7
-     - 8b
+     - 0.493
+     - -21.3
+     - -20.9
+     - -22.9
+     - 1b, 1a
    * - 3
      - blk0 to blk2
      - 4
      - 1
-     - 0.991
-     - -14.0
-     - -13.8
+     - 0.985
+     - -15.4
      - -14.9
-     - 8b
+     - -17.0
+     - 1b, 1a, 2
    * - 4
      - blk0 to blk3
      - 8
      - 2
-     - 1.968
-     - -9.6
-     - -9.2
-     - -11.2
-     - 8b
+     - 1.971
+     - -9.5
+     - -9.0
+     - -11.1
+     - 1b, 1a, 2, 4
    * - 5
      - blk0 to blk4
      - 16
      - 4
-     - 3.936
-     - -3.7
-     - -3.3
+     - 3.938
+     - -3.6
+     - -3.2
      - -5.2
-     - 8b, 8a
+     - 1b to 4, 8a
    * - 6
      - blk0 to blk5
      - 32
      - 8
-     - 7.868
-     - 2.1
-     - 2.4
+     - 7.871
+     - 2.2
+     - 2.5
      - 0.6
-     - 8b, 8a, 16
+     - 1b to 4, 8a, 16
    * - 7
      - blk0 to blk6
      - 64
      - 16
-     - 15.73
+     - 15.74
      - 7.7
      - 8.0
      - 6.1
      - all
 
-N is the arrays' output current difference over their input difference. The measured N and the output power at 2.44 GHz with a full-scale envelope come from the model (``model`` bench, each corner of the ninth sign-off run in the design notes). At codes 1 to 3 the small array currents leave the quad's gate-to-drain coupling a visible share of the tone, so those steps are not 6 dB. The top three steps on transistors are given under electrical characteristics.
+N is the arrays' output current difference over their input difference. The measured N (``model`` bench) and the output power at 2.44 GHz with a full-scale envelope (``ladder`` bench) come from the model at each corner of the tenth sign-off run in the design notes. Every step is 0.04 to 0.5 dB short of 6.02 dB, most from code 7 to 6, because eta falls as the current density in the quad rises. The six steps on transistors are given under electrical characteristics.
+
+Fine step
+---------
+
+The fine count lowers the output in 1 dB steps by switching rppd sections into the V/I's degeneration. fine[2:0] is registered with gain and decoded by the sequencer to the thermometer enables f[5:1]. Count 0 is the gain code's full power, each count is 1 dB lower, 5 is the lowest, and 6 and 7 act as 5. The five sections lie between two halves of the fixed degeneration. Each is shorted by an HV PMOS switch while its enable is low, so at fine 0 every switch is on. Together with the gain code the fine count gives a power ladder of 42 levels, 1 dB apart from the maximum down to about 41 dB below it. A level's number is 6 (7 - gain) + fine, and the power falls at every step of that number.
+
+The steps at gain code 7 on transistors and the ladder's smallest and largest steps are given under electrical characteristics. The model's fine steps match the transistors' within 0.014 dB and its coarse steps within 0.01 dB at every corner. The ladder's steps fall between 0.39 and 1.09 dB over the three corners. The smallest is from gain 7 fine 5 to gain 6 fine 0 at ss_cold, where the coarse step from code 7 to 6 is 5.52 dB and the five fine counts at code 7 span 5.12 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12 12
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Output settled within 0.1 dB after fine changes from 0 to 1 at gain code 7
+     - 10.2
+     - 7.8
+     - 13.5
+     - ns
+
+The settling time is taken from the rising edge of f1 at the level shifter's input, with the whole macro awake at full-scale envelope (``make fine-settle``, extracted core, outside CI). A change of fine while awake takes effect at the next clock edge.
+
+Output power of each level at 2.44 GHz with a full-scale envelope, from the model (``ladder`` bench, each corner of the tenth sign-off run in the design notes), in dBm:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 9 9 9 9 9 9
+
+   * - Gain
+     - Corner
+     - Fine 0
+     - Fine 1
+     - Fine 2
+     - Fine 3
+     - Fine 4
+     - Fine 5
+   * - 7
+     - tt
+     - 7.70
+     - 6.71
+     - 5.72
+     - 4.71
+     - 3.72
+     - 2.74
+   * -
+     - ss_cold
+     - 8.04
+     - 7.01
+     - 5.99
+     - 4.95
+     - 3.92
+     - 2.92
+   * -
+     - ff_hot
+     - 6.15
+     - 5.16
+     - 4.18
+     - 3.19
+     - 2.20
+     - 1.23
+   * - 6
+     - tt
+     - 2.17
+     - 1.14
+     - 0.13
+     - -0.89
+     - -1.89
+     - -2.88
+   * -
+     - ss_cold
+     - 2.53
+     - 1.46
+     - 0.41
+     - -0.64
+     - -1.68
+     - -2.69
+   * -
+     - ff_hot
+     - 0.63
+     - -0.37
+     - -1.36
+     - -2.36
+     - -3.35
+     - -4.32
+   * - 5
+     - tt
+     - -3.62
+     - -4.64
+     - -5.66
+     - -6.68
+     - -7.69
+     - -8.67
+   * -
+     - ss_cold
+     - -3.19
+     - -4.26
+     - -5.30
+     - -6.36
+     - -7.39
+     - -8.40
+   * -
+     - ff_hot
+     - -5.20
+     - -6.21
+     - -7.19
+     - -8.19
+     - -9.19
+     - -10.16
+   * - 4
+     - tt
+     - -9.47
+     - -10.50
+     - -11.50
+     - -12.52
+     - -13.53
+     - -14.51
+   * -
+     - ss_cold
+     - -8.99
+     - -10.04
+     - -11.08
+     - -12.13
+     - -13.16
+     - -14.17
+   * -
+     - ff_hot
+     - -11.08
+     - -12.08
+     - -13.07
+     - -14.07
+     - -15.06
+     - -16.03
+   * - 3
+     - tt
+     - -15.38
+     - -16.39
+     - -17.39
+     - -18.40
+     - -19.41
+     - -20.39
+   * -
+     - ss_cold
+     - -14.88
+     - -15.93
+     - -16.96
+     - -18.00
+     - -19.03
+     - -20.03
+   * -
+     - ff_hot
+     - -16.99
+     - -17.99
+     - -18.97
+     - -19.96
+     - -20.95
+     - -21.92
+   * - 2
+     - tt
+     - -21.34
+     - -22.35
+     - -23.34
+     - -24.35
+     - -25.35
+     - -26.33
+   * -
+     - ss_cold
+     - -20.85
+     - -21.88
+     - -22.91
+     - -23.95
+     - -24.97
+     - -25.97
+   * -
+     - ff_hot
+     - -22.92
+     - -23.90
+     - -24.88
+     - -25.86
+     - -26.85
+     - -27.81
+   * - 1
+     - tt
+     - -27.31
+     - -28.31
+     - -29.30
+     - -30.30
+     - -31.30
+     - -32.28
+   * -
+     - ss_cold
+     - -26.81
+     - -27.84
+     - -28.86
+     - -29.89
+     - -30.91
+     - -31.91
+   * -
+     - ff_hot
+     - -28.90
+     - -29.88
+     - -30.85
+     - -31.83
+     - -32.81
+     - -33.77
+
+.. figure:: ladder.png
+   :width: 70%
+
+   The power ladder at 2.44 GHz: the model at each corner (lines, ``ladder`` bench) and, on the extracted core, the fine counts at gain code 7 (``fine`` bench) and the gain codes at fine 0 (``steps`` and ``steps_low`` benches) as points, from the tenth sign-off run in the design notes.
 
 Envelope path
 -------------
@@ -256,37 +474,37 @@ The envelope path runs from env_p and env_n through the V/I pair and the array d
      - ff_hot
      - Unit
    * - 3 dB bandwidth, zero envelope
-     - 283
-     - 380
-     - 175
+     - 267
+     - 355
+     - 167
      - MHz
    * - Group delay at 10 MHz, zero envelope
-     - 0.67
-     - 0.30
-     - 1.09
+     - 0.71
+     - 0.35
+     - 1.13
      - ns
    * - 3 dB bandwidth, half of full scale
-     - 236
-     - 322
-     - 145
+     - 241
+     - 334
+     - 144
      - MHz
    * - Group delay at 10 MHz, half of full scale
-     - 0.87
+     - 0.86
      - 0.51
      - 1.28
      - ns
    * - LO path delay, LO source to the quad gates
      - 0.079
-     - 0.081
-     - 0.075
+     - 0.082
+     - 0.076
      - ns
    * - Envelope path less LO path, zero envelope
-     - 0.59
-     - 0.22
-     - 1.02
+     - 0.63
+     - 0.27
+     - 1.05
      - ns
 
-The figures come from the model (``model`` bench, each corner of the ninth sign-off run in the design notes). The model fits one zero, two poles and a delay to an AC run of the path at gain code 7, driven from 200 ohm a side with the quad held in one state, at envelope levels of 0 to 0.6 of full scale in steps of 0.1. The LO path's delay is the phase delay at 2.44 GHz from the LO source to the gates of quad segment 32, taken from the held-level transient described below. The last row is the envelope path's group delay at zero envelope less the LO path's delay. At ss_cold and zero envelope the response rises by 0.7 dB near 100 MHz before it falls.
+The figures come from the model (``model`` bench, each corner of the tenth sign-off run in the design notes). The model fits one zero, two poles and a delay to an AC run of the path at gain code 7, driven from 200 ohm a side with the quad held in one state, at envelope levels of 0 to 0.6 of full scale in steps of 0.1. The LO path's delay is the phase delay at 2.44 GHz from the LO source to the gates of quad segment 32, taken from the held-level transient described below. The last row is the envelope path's group delay at zero envelope less the LO path's delay. At ss_cold and zero envelope the fitted zero (84 MHz) lies below the diodes' pole (117 MHz), so the response rises before it falls.
 
 A polar baseband pre-aligns its envelope and phase paths, and it can take up the delay difference above in that alignment. The IM3 rows are judged without it, with the envelope and the LO's phase inversions applied at the pins at the same instant.
 
@@ -302,22 +520,22 @@ The core's static AM-AM and AM-PM at gain code 7 are taken from the carrier of t
      - ff_hot
      - Unit
    * - AM-AM at half of full scale
-     - 0.50
-     - 0.44
-     - 0.41
+     - 0.52
+     - 0.46
+     - 0.40
      - dB
    * - AM-PM at half of full scale
      - -4.0
-     - -4.2
+     - -4.1
      - -3.5
      - degrees
 
-These figures come from the model's static curve through the held levels (``model`` bench, ninth sign-off run in the design notes).
+These figures come from the model's static curve through the held levels (``model`` bench, tenth sign-off run in the design notes).
 
 .. figure:: am_pm.png
    :width: 80%
 
-   AM-AM and AM-PM of the core at gain code 7 against the envelope, relative to full scale: the model's static curve (lines) and the held levels on the extracted core (points) at each corner, from the ``model`` bench of the ninth sign-off run in the design notes.
+   AM-AM and AM-PM of the core at gain code 7 against the envelope, relative to full scale: the model's static curve (lines) and the held levels on the extracted core (points) at each corner, from the ``model`` bench of the tenth sign-off run in the design notes.
 
 IM3 is given for a polar two-tone envelope with its peak 6 dB below full scale at gain code 7. The envelope is A abs(cos(pi df t)) with A at half of full scale, and the LO is inverted wherever cos(pi df t) is negative, df being the tone spacing. The model passes the envelope through the envelope path, weighting at each instant the responses of the two characterised levels on either side of the envelope's level, then through the core's static curve, and inverts its LO after the LO path's delay. Each figure is the worse of the two products at 3 df/2 either side of the carrier, each against the tone beside it. Up to 20 MHz the lower product is the worse one at every corner, in the model and in the whole macro. Extracted figures come from the whole macro with the drawn core extracted and the other blocks as schematics.
 
@@ -332,15 +550,15 @@ IM3 is given for a polar two-tone envelope with its peak 6 dB below full scale a
      - Unit
      - Source, bench
    * - IM3, tones 2 MHz apart
-     - -41.2
-     - -41.4
-     - -44.6
+     - -41.3
+     - -41.6
+     - -44.5
      - dBc
      - model, model
    * - IM3, tones 5 MHz apart
-     - -40.7
      - -41.0
-     - -43.5
+     - -41.4
+     - -43.6
      - dBc
      - model, model
    * - IM3 of the whole macro, tones 5 MHz apart
@@ -350,49 +568,49 @@ IM3 is given for a polar two-tone envelope with its peak 6 dB below full scale a
      - dBc
      - extracted, two_tone_5mhz (make two-tone)
    * - IM3, tones 20 MHz apart
-     - -38.2
-     - -41.3
-     - -36.8
+     - -38.8
+     - -42.0
+     - -37.0
      - dBc
      - model, model
    * - IM3 of the whole macro, tones 20 MHz apart
-     - -37.8
-     - -41.0
-     - -36.3
+     - -37.3
+     - -40.3
+     - -35.8
      - dBc
      - extracted, two_tone_agree
    * - IM3, worst of 2, 5 and 20 MHz (row im3, at most -30)
-     - -38.2
-     - -41.0
-     - -36.8
+     - -38.8
+     - -41.4
+     - -37.0
      - dBc
      - model, model
    * - Model less the whole macro, tones 20 MHz apart (row im3_agree, -2 to 2)
-     - -0.44
-     - -0.33
-     - -0.47
+     - -1.51
+     - -1.73
+     - -1.18
      - dB
      - model and extracted, two_tone_agree
    * - IM3 with each mismatch sample's zero-envelope carrier, worst of 10 samples (row im3_mismatch, at most -30)
-     - -34.9
+     - -32.0
      -
      -
      - dBc
      - model, model
 
-The products grow with the tone spacing at tt and ff_hot, most at ff_hot, where the envelope path is slowest and the model reaches -29.8 dBc at 40 MHz. The rows judge spacings up to 20 MHz. The whole macro's figure at 5 MHz comes from one run of ``make two-tone`` at tt, outside CI, and every other IM3 figure from the ninth sign-off run in the design notes.
+The products grow with the tone spacing at tt and ff_hot, most at ff_hot, where the envelope path is slowest. The ninth sign-off run's model reached -29.8 dBc there at 40 MHz, and that spacing was not run again. The rows judge spacings up to 20 MHz. The whole macro's figure at 5 MHz comes from one run of ``make two-tone`` at tt, outside CI, before the fine step was added, and every other IM3 figure from the tenth sign-off run in the design notes.
 
-Any carrier left at zero envelope turns over with the LO's inversions and adds to the products. Row im3_mismatch takes ten fixed-seed mismatch samples at tt. For each sample the model takes the carrier that the macro leaves at zero envelope, turned to its worst phase, in place of its own, and keeps the worst of the 2, 5 and 20 MHz figures. The worst sample leaves a zero-envelope carrier of -42.1 dBc.
+Any carrier left at zero envelope turns over with the LO's inversions and adds to the products. Row im3_mismatch takes ten fixed-seed mismatch samples at tt. For each sample the model takes the carrier that the macro leaves at zero envelope, turned to its worst phase, in place of its own, and keeps the worst of the 2, 5 and 20 MHz figures. The worst sample (sample 4) leaves a zero-envelope carrier of -35.1 dBc, which brings its figure to -32.0 dBc, while the other nine read -35.8 dBc or lower.
 
 .. figure:: im3_spacing.png
    :width: 70%
 
-   Worse IM3 product against tone spacing at gain code 7, peak 6 dB below full scale: the model at each corner (lines, ``model`` bench) and the whole macro on the extracted core (points), at 20 MHz at each corner (``two_tone_agree`` bench), both from the ninth sign-off run in the design notes, and at 5 MHz at tt (one run of ``make two-tone`` at tt, outside CI).
+   Worse IM3 product against tone spacing at gain code 7, peak 6 dB below full scale: the model at each corner (lines, ``model`` bench) and the whole macro on the extracted core (points), at 20 MHz at each corner (``two_tone_agree`` bench), both from the ninth sign-off run in the design notes, before the fine step, and at 5 MHz at tt (one run of ``make two-tone`` at tt, outside CI). This plot was not drawn again for the tenth run, whose model and macro figures at 20 MHz are in the table above.
 
 Wake-up and power-down
 ----------------------
 
-A rising en passes the two-flop synchroniser and asserts bias_en. lo_en follows 3 clock cycles later and core_en with the block enables 2 cycles after that, and ready rises 2 cycles after core_en. From bias_en until the first block is enabled, fast paths hold the quad gate bias, the LO buffer's common mode and the V/I sources' gate bias, so that every node has settled when the core starts. When en falls, core_en, the blocks and ready fall first, and lo_en and bias_en follow 2 cycles later. In power-down every current is cut and the floating nodes are clamped.
+A rising en passes the two-flop synchroniser and sets the fine enables f[5:1] from the registered fine count. bias_en follows one clock cycle later, so the V/I starts on its final degeneration. lo_en follows 3 clock cycles after bias_en and core_en with the block enables 2 cycles after that, and ready rises 2 cycles after core_en. From bias_en until the first block is enabled, fast paths hold the quad gate bias, the LO buffer's common mode and the V/I sources' gate bias, so that every node has settled when the core starts. When en falls, core_en, the blocks and ready fall first, and lo_en and bias_en follow 2 cycles later, with the fine enables. A change of fine while awake takes effect at the next clock edge. In power-down every current is cut and the floating nodes are clamped.
 
 .. list-table::
    :header-rows: 1
@@ -404,29 +622,29 @@ A rising en passes the two-flop synchroniser and asserts bias_en. lo_en follows 
      - ff_hot
      - Unit
    * - bias_en rises
-     - 74.2
-     - 74.3
-     - 74.2
+     - 99.2
+     - 99.2
+     - 99.3
      - ns
    * - lo_en rises
-     - 149.2
-     - 149.3
-     - 149.2
+     - 174.2
+     - 174.2
+     - 174.3
      - ns
    * - core_en and the blocks rise
-     - 199.2
-     - 199.2
-     - 199.2
+     - 224.2
+     - 224.1
+     - 224.3
      - ns
    * - output within 1 dB of its final value (row wakeup, at most 300 ns)
-     - 200.8
-     - 201.2
-     - 205.7
+     - 225.8
+     - 226.2
+     - 230.7
      - ns
    * - ready rises
-     - 249.2
-     - 249.2
-     - 249.2
+     - 274.2
+     - 274.1
+     - 274.3
      - ns
    * - ready after the output has settled (row ready_after_settle, at least 0)
      - 48.4
@@ -434,12 +652,12 @@ A rising en passes the two-flop synchroniser and asserts bias_en. lo_en follows 
      - 43.4
      - ns
 
-The edges are taken from the ``top`` bench of the ninth sign-off run in the design notes (whole macro with its sequencer in Icarus through d_cosim, extracted core, code 7, full-scale envelope, 2.44 GHz), with en rising 1 ns after a clock edge so that the synchroniser misses that edge and the wake-up takes its longest. Power-down current is given under electrical characteristics. It is taken 250 and 300 ns after bias_en falls.
+The edges are taken from the ``top`` bench of the tenth sign-off run in the design notes (whole macro with its sequencer in Icarus through d_cosim, extracted core, code 7, full-scale envelope, 2.44 GHz), with en rising 1 ns after a clock edge so that the synchroniser misses that edge and the wake-up takes its longest. The fine enables are set one clock cycle (25 ns) before bias_en. The bench holds fine at 0, so they stay low there. Power-down current is given under electrical characteristics. It is taken 250 and 300 ns after bias_en falls.
 
 .. figure:: wakeup.png
    :width: 80%
 
-   Output power over each LO period after en rises, with the sequencer's outputs, at tt, gain code 7, full-scale envelope, 2.44 GHz (extracted core, ``top`` bench of the ninth sign-off run in the design notes).
+   Output power over each LO period after en rises, with the sequencer's outputs, at tt, gain code 7, full-scale envelope, 2.44 GHz (extracted core, ``top`` bench of the tenth sign-off run in the design notes).
 
 Electrical characteristics
 --------------------------
@@ -458,62 +676,122 @@ Gain code 7, full-scale envelope, 2.44 GHz, unless stated. Minimum and maximum a
      - Source, bench
    * - Output power, lowest of 2.40, 2.44 and 2.48 GHz
      - 6.08
-     - 7.62
-     - 7.92
+     - 7.65
+     - 7.98
      - dBm
      - extracted, pout
    * - Output power at 105 C, vdd 3.0 V, vdd_lo 1.08 V, lowest of three frequencies
-     - 4.03
-     - 4.60
+     - 4.04
+     - 4.61
      - 4.99
      - dBm
      - extracted, pout
    * - Output power after ready, whole macro with its sequencer
-     - 6.19
-     - 7.67
-     - 7.95
+     - 6.20
+     - 7.72
+     - 8.04
      - dBm
      - extracted, top
    * - Flatness across 2.40 to 2.48 GHz
-     - 0.06
-     - 0.07
-     - 0.11
+     - 0.08
+     - 0.09
+     - 0.13
      - dB
      - extracted, pout
    * - Coarse step, code 7 to 6
-     - 5.53
-     - 5.55
-     - 5.55
+     - 5.52
+     - 5.54
+     - 5.54
      - dB
      - extracted, steps
    * - Coarse step, code 6 to 5
-     - 5.77
-     - 5.81
-     - 5.85
+     - 5.72
+     - 5.79
+     - 5.83
      - dB
      - extracted, steps
    * - Coarse step, code 5 to 4
-     - 5.89
-     - 5.91
-     - 5.91
+     - 5.80
+     - 5.86
+     - 5.88
      - dB
      - extracted, steps
+   * - Coarse step, code 4 to 3
+     - 5.90
+     - 5.90
+     - 5.91
+     - dB
+     - extracted, steps_low
+   * - Coarse step, code 3 to 2
+     - 5.93
+     - 5.97
+     - 5.97
+     - dB
+     - extracted, steps_low
+   * - Coarse step, code 2 to 1
+     - 5.96
+     - 5.97
+     - 5.98
+     - dB
+     - extracted, steps_low
+   * - Fine step, fine 0 to 1, code 7
+     - 0.998
+     - 1.005
+     - 1.046
+     - dB
+     - extracted, fine
+   * - Fine step, fine 1 to 2, code 7
+     - 0.980
+     - 0.993
+     - 1.031
+     - dB
+     - extracted, fine
+   * - Fine step, fine 2 to 3, code 7
+     - 0.991
+     - 1.006
+     - 1.040
+     - dB
+     - extracted, fine
+   * - Fine step, fine 3 to 4, code 7
+     - 0.985
+     - 0.998
+     - 1.028
+     - dB
+     - extracted, fine
+   * - Fine step, fine 4 to 5, code 7
+     - 0.967
+     - 0.978
+     - 1.003
+     - dB
+     - extracted, fine
+   * - Smallest step between adjacent levels of the power ladder
+     - 0.39
+     - 0.57
+     - 0.60
+     - dB
+     - model, ladder
+   * - Largest step between adjacent levels of the power ladder
+     - 1.03
+     - 1.03
+     - 1.09
+     - dB
+     - model, ladder
    * - LO feedthrough at zero envelope, worst of 10 mismatch samples at tt
      -
      -
-     - -42.0
+     - -35.1
      - dBc
      - extracted, loft
-   * - LO feedthrough at zero envelope, worst of 10 mismatch samples at ss_cold and ff_hot (-43.3 dBc at ss_cold)
+   * - LO feedthrough at zero envelope, worst of 10 mismatch samples at ss_cold and ff_hot (-35.4 dBc at ss_cold)
      -
      -
-     - -41.1
+     - -35.1
      - dBc
      - extracted, loft
    * - Model maximum output power less the transistors'
-     - -0.003
+     - -0.001
      - 0.001
-     - 0.007
+     - 0.008
      - dB
      - model and extracted, model
    * - Supply power from vdd and vdd_lo
@@ -523,21 +801,21 @@ Gain code 7, full-scale envelope, 2.44 GHz, unless stated. Minimum and maximum a
      - mW
      - extracted, pout
    * - Power-down current from both rails at 105 C
-     - 0.031
+     - 0.025
      - 0.46
-     - 1.95
+     - 1.98
      - uA
      - extracted, pdown
    * - Output noise 20 MHz from the carrier, an estimate from .noise
-     - -152.3
-     - -151.7
-     - -151.7
+     - -152.4
+     - -151.9
+     - -151.9
      - dBm/Hz
      - extracted, noise
    * - Output noise 20 MHz from the carrier, the model's estimate
-     - -155.3
-     - -153.9
-     - -153.9
+     - -155.4
+     - -154.1
+     - -154.1
      - dBm/Hz
      - model
    * - Core drain current fundamental, ideal drive at 0.55 V
@@ -560,7 +838,7 @@ Gain code 7, full-scale envelope, 2.44 GHz, unless stated. Minimum and maximum a
      - schematic, lshift
    * - Sequencer setup slack at 40 MHz, slow and fast corners, 5% derate
      -
-     - 7.01
+     - 7.02
      -
      - ns
      - layout, flow
@@ -577,16 +855,16 @@ Gain code 7, full-scale envelope, 2.44 GHz, unless stated. Minimum and maximum a
      -
      - layout, flow
 
-Every figure comes from the ninth sign-off run in the design notes. IM3 is given under envelope path. Typical is tt, and minimum and maximum are the lowest and highest of tt, ss_cold and ff_hot, except where the parameter names its conditions. The sequencer's figures come from its routed layout with parasitics (one run, no corners of its own). The noise figures are estimates from .noise with the quad held in one state, because ngspice has no periodic noise analysis.
+Every figure comes from the tenth sign-off run in the design notes. IM3 is given under envelope path. Typical is tt, and minimum and maximum are the lowest and highest of tt, ss_cold and ff_hot, except where the parameter names its conditions. The sequencer's figures come from its routed layout with parasitics (one run, no corners of its own). The noise figures are estimates from .noise with the quad held in one state, because ngspice has no periodic noise analysis.
 
 .. figure:: pout_code.png
    :width: 70%
 
-   Output power against gain code at 2.44 GHz: the model at each corner (lines) and the ``steps`` bench on the extracted core at codes 7 to 4 (points), from the ninth sign-off run in the design notes.
+   Output power against gain code at 2.44 GHz: the model at each corner (lines, ``ladder`` bench) and the ``steps`` and ``steps_low`` benches on the extracted core at codes 7 to 1 (points), from the tenth sign-off run in the design notes.
 
 .. figure:: pout_band.png
    :width: 70%
 
-   Output power across the band at code 7: the ``pout`` bench on the extracted core (points) and the model (dashed) at each corner, from the ninth sign-off run in the design notes.
+   Output power across the band at code 7: the ``pout`` bench on the extracted core (points) and the model (dashed) at each corner, from the tenth sign-off run in the design notes.
 
-The plots are made by doc/plots.py from a sign-off run's records and, for the whole macro at 5 MHz, from the records of ``make two-tone`` (``make plots``). The plots shown were drawn from the records of the ninth sign-off run in the design notes and of one run of ``make two-tone``.
+The plots are made by doc/plots.py from a sign-off run's records and, for the whole macro at 5 MHz, from the records of ``make two-tone`` (``make plots``). The plots shown were drawn from the records of the tenth sign-off run in the design notes, except the IM3 against tone spacing, which was drawn from those of the ninth run and of one run of ``make two-tone``.

@@ -190,6 +190,8 @@ The rf buses ran through the source bands and out to Metal4 trunks beside the qu
 **Magic extracts every finger as a device of its own.**
 The extracted core held 616 MOS instances against 47 in the schematic, and the pout bench took 7.5 minutes a corner instead of 2.3. layout/merge_parallel.py joins fingers of one model, length, finger width and nets into one device with ng fingers and summed junction areas and perimeters, and keeps every capacitor. ``make extracted`` writes the merged netlist, which signoff/odira.toml names as the core's extracted netlist, and the sign-off checks it against the schematic and against Magic's capacitance. Note that the kit's PSP model gives a multi-finger device about twice the drain capacitance of the same fingers as separate devices (130 fF against 67 fF for 200 um in 20 fingers, on, at tt, in AC runs of one device), so the unmerged netlist read 0.46 dB higher at tt (8.05 against 7.59 dBm). The merged netlist models the fingers as the schematic does.
 
+With segment 8b split into sub-segments of 4, 2, 1 and 1 units for the fine step, the core is 163 by 236 um, its 640 extracted fingers merge into 59 devices, and rf_p and rf_n extract at 137.8 and 138.3 fF (signoff/odira_core.toml).
+
 **The chokes are tuned to the drawn core's drain.**
 The bench's chokes were tuned for 0.4 pF of drain with the schematic's 80 fF estimate. The drawn core has about 0.32 pF of devices and 0.12 pF of wiring a side. With the chokes tuned for 0.44, 0.48, 0.52 and 0.56 pF, output power at tt on the extracted core was 7.59, 7.54, 7.44 and 7.28 dBm (lowest of three frequencies, ``pout``), because a smaller choke with Q = 10 loses more. Every bench with the load, the network bench included, uses 0.44 pF. Capacitance-only extraction cannot see a resistive skew inside one net, so the layout script measures every LO gate branch and both rf nets and fails when a pair differs in length or via count.
 
@@ -240,89 +242,96 @@ The SG13G2 Process Specification, sections 2.4 (HV-NMOS) and 2.5 (HV-PMOS), give
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench once, outside CI, at the crossings of the supply and temperature ranges, and pout, steps and top at the four hot, low-supply ones, writing the kit's model header itself because the sign-off corners cannot give sf or mixed passives. The macro's benches simulate the extracted core (fingers merged). Every run gave its figures and none failed. The figures below are from that run (make -j8 crossings, 15.5 minutes wall and 97 CPU minutes on 8 cores).
+``make crossings`` runs each block's shortest bench once, outside CI, at the crossings of the supply and temperature ranges, and pout, steps, steps_low, top and fine at the four hot, low-supply ones, writing the kit's model header itself because the sign-off corners cannot give sf or mixed passives. The macro's benches simulate the extracted core (fingers merged). The figures below are from one run on the netlists with the fine step: ``make -j8 crossings`` stopped with its session before its last top run (ss, bcs), which ``make crossing-runs`` then made into the same folder. After the steps bench was split in two, its runs were removed and ``make crossing-runs`` made the steps and steps_low runs again; the collect step of the target then joined every run. Every run gave its figures and none failed. The runs took 184 CPU minutes (sum of each run's CPU time).
 
 .. list-table:: Block benches
    :header-rows: 1
 
    * - Crossing (process, temperature, vdd, vdd_lo, passives)
-     - Gate swing, code 7 (V)
-     - Eta, codes 7 and 6
+     - Gate swing, code 7; least of sub-segments 4, 2, 1a, 1b at codes 4 to 1 (V)
+     - Eta, codes 7, 6 and 1
      - m at full scale
      - icm at core_en, final (V)
-     - Power-up current, vdd first (mA)
+     - Power-up current peak, vdd first (mA)
    * - ss, 105 C, 3.0 V, 1.08 V, wcs
-     - 0.510
-     - 0.735, 0.773
-     - 0.748
-     - 0.954, 0.951
-     - 0.0056
+     - 0.509; 0.497
+     - 0.735, 0.774, 0.821
+     - 0.751
+     - 0.956, 0.960
+     - 0.022
    * - sf, 105 C, 3.0 V, 1.08 V, wcs
-     - 0.504
-     - 0.736, 0.775
-     - 0.734
-     - 0.930, 0.926
-     - 0.0057
+     - 0.504; 0.494
+     - 0.737, 0.777, 0.828
+     - 0.740
+     - 0.932, 0.935
+     - 0.023
    * - ff, 105 C, 3.0 V, 1.08 V, wcs
-     - 0.495
-     - 0.753, 0.796
-     - 0.752
-     - 0.849, 0.846
-     - 0.0059
+     - 0.494; 0.488
+     - 0.754, 0.799, 0.861
+     - 0.759
+     - 0.851, 0.854
+     - 0.024
    * - ss, 105 C, 3.0 V, 1.08 V, bcs
-     - 0.466
-     - 0.678, 0.714
-     - 0.812
-     - 0.910, 0.903
-     - 0.0056
+     - 0.465; 0.456
+     - 0.677, 0.714, 0.761
+     - 0.810
+     - 0.911, 0.909
+     - 0.022
    * - ss, -40 C, 3.0 V, 1.08 V, bcs
-     - 0.504
-     - 0.926, 0.984
-     - 0.941
-     - 0.946, 0.944
-     - 0.0056
+     - 0.504; 0.494
+     - 0.929, 0.992, 1.084
+     - 0.940
+     - 0.947, 0.947
+     - 0.023
    * - ff, 105 C, 3.6 V, 1.32 V, wcs
-     - 0.611
-     - 0.888, 0.931
-     - 0.735
-     - 0.861, 0.858
-     - 0.0070
+     - 0.611; 0.585
+     - 0.888, 0.931, 0.986
+     - 0.742
+     - 0.862, 0.863
+     - 0.029
 
 .. list-table:: Macro benches at the hot, low-supply crossings (105 C, vdd 3.0 V, vdd_lo 1.08 V)
    :header-rows: 1
 
    * - Process, passives
      - pout (dBm)
-     - Steps (dB)
+     - Coarse steps 1 to 6 (dB)
+     - Fine steps 1 to 5 (dB)
      - Wake-up (ns)
      - ready margin (ns)
      - pout after ready (dBm)
    * - ss, wcs
-     - 4.03
-     - 5.58, 5.87, 5.93
-     - 204.1
-     - 45.1
-     - 4.17
+     - 4.04
+     - 5.56, 5.86, 5.89, 5.91, 5.92, 5.97
+     - 1.02, 0.99, 0.99, 0.98, 0.95
+     - 227.0
+     - 47.2
+     - 4.04
    * - sf, wcs
-     - 4.03
-     - 5.56, 5.86, 5.93
-     - 204.5
-     - 44.7
-     - 4.19
+     - 4.09
+     - 5.55, 5.84, 5.88, 5.91, 5.91, 5.97
+     - 1.06, 1.02, 1.01, 1.00, 0.97
+     - 228.7
+     - 45.5
+     - 4.09
    * - ff, wcs
-     - 4.67
-     - 5.53, 5.84, 5.92
-     - 204.5
-     - 44.7
-     - 4.86
+     - 4.74
+     - 5.50, 5.81, 5.85, 5.90, 5.90, 5.97
+     - 1.07, 1.03, 1.03, 1.01, 0.99
+     - 228.7
+     - 45.5
+     - 4.74
    * - ss, bcs
-     - 4.03
-     - 5.55, 5.87, 5.93
-     - 204.9
-     - 44.3
-     - 4.08
+     - 3.97
+     - 5.53, 5.84, 5.88, 5.92, 5.91, 5.98
+     - 0.98, 0.96, 0.98, 0.97, 0.95
+     - 227.0
+     - 47.2
+     - 4.11
 
-The weakest drive is ss at 105 C with bcs passives (0.47 V, eta 0.68), where the lower rppd loads of the LO buffer give less swing, but its output power (4.03 dBm) equals the wcs case, because the V/I's m is higher there (0.81 against 0.75). The level shifter's own crossings (``make lshift``, run into the same folder) switch in 2.64 ns at worst (ss, 105 C, 3.0 V) and stay off at power-up in every order of the rails. The case that was short, slow NMOS at 105 C with the low supplies, is kept as the row pout_hot_low of signoff/odira.toml at every corner's process and passives.
+The weakest drive is ss at 105 C with bcs passives (0.47 V, eta 0.68), where the lower rppd loads of the LO buffer give less swing. Its output power, 3.97 dBm, is the lowest of the four, 0.07 dB under the wcs case, because the V/I's m is higher there (0.81 against 0.75) and nearly makes up the drive. Each sub-segment of the split bottom segment swings within 0.03 V of segment 32 at every crossing. The fine steps stay 0.95 to 1.07 dB and the coarse steps 5.50 to 5.98 dB at these crossings. The level shifter's own crossings (``make lshift``, run into the same folder) switch in 2.64 ns at worst (ss, 105 C, 3.0 V) and stay off at power-up in every order of the rails. The case that was short, slow NMOS at 105 C with the low supplies, is kept as the row pout_hot_low of signoff/odira.toml at every corner's process and passives.
+
+The peak current from vdd in the power-up window with vdd first, 5.6 uA at every crossing before the fine step, is now 22 to 29 uA. Every shifter's y stays under 0.45 V and every y_n at vdd in that window, so the shifters stay off. The cause of the rise was not analysed in this run.
 
 Mismatch
 --------
@@ -517,16 +526,34 @@ The first cut placed the sections between sp and the fixed resistor, on the side
 Row im3_agree went from -0.44, -0.33 and -0.47 dB in the ninth sign-off run to -1.52, -1.71 and -1.17 dB at tt, ss_cold and ff_hot (scratch two_tone_agree runs before the decks' trtol changed). Scratch runs at tt placed the change in the V/I. With the former V/I and every other block as now, the row read -0.48 dB. Without the dummies it read -1.43 dB, and with one 1.71 pF capacitor across the whole degeneration in place of the two halves' capacitors it read -0.62 dB, while the macro's worse product moved only from -37.30 to -37.19 dBc. The fitted zeros and poles differ by a few MHz between these cases, and the model's product is that sensitive to them. One capacitor across the whole degeneration would also span the sections and put its zero at 41 MHz at fine 5, about a threefold rise ahead of the diodes' pole, so the split capacitor stays and the row keeps a margin of about 0.3 dB at ss_cold. The macro's own worse product at 20 MHz is now -37.3, -40.3 and -35.8 dBc at tt, ss_cold and ff_hot, against -37.8, -41.0 and -36.3 dBc before the fine step.
 
 **The switches' on-resistance costs no output power.**
-At fine 0 every switch is on (Y2 in the review table). The switches are 1000 um wide, 7.9 ohm at tt and 11.0 ohm at ss, 105 C, vdd 3.0 V with bcs passives, which is 4.9% of section 1 there. 840 um gave 13.1 ohm, 5.5%. These figures come from operating points of the V/I into the arrays at full-scale envelope (scratch runs). Each half of the fixed resistor is 0.46 k, the former 0.96 k less the switches' 39 ohm at tt. The V/I's full-scale output current at fine 0 is then 0.036, 0.052 and 0.015 dB above the former V/I's at tt, ss_cold and ff_hot, and 0.04 dB above it at ss, 105 C, 3.0 V, wcs (same runs), so the switches cost no output power. Row pout_hot_low, taken at fine 0, reads 4.62, 4.06 and 5.00 dBm on the extracted core, against 4.60, 4.03 and 4.99 dBm in the ninth sign-off run.
+At fine 0 every switch is on (Y2 in the review table). The switches are 1000 um wide, 7.9 ohm at tt and 11.0 ohm at ss, 105 C, vdd 3.0 V with bcs passives, which is 4.9% of section 1 there. 840 um gave 13.1 ohm, 5.5%. These figures come from operating points of the V/I into the arrays at full-scale envelope (scratch runs). Each half of the fixed resistor is 0.46 k, the former 0.96 k less the switches' 39 ohm at tt. The V/I's full-scale output current at fine 0 is then 0.036, 0.052 and 0.015 dB above the former V/I's at tt, ss_cold and ff_hot, and 0.04 dB above it at ss, 105 C, 3.0 V, wcs (same runs), so the switches cost no output power. Row pout_hot_low, taken at fine 0, reads 4.61, 4.04 and 4.99 dBm on the extracted core in the tenth sign-off run, against 4.60, 4.03 and 4.99 dBm in the ninth.
 
 **Power-down drew the sections' drift through the dummies' gates.**
 The first pdown run with the fine step at ss_cold, 105 C gave 3.37 and 2.60 uA in its two windows, so it reported no current. The pair's sources and the sections float in power-down, and with about 14 pF on them they drifted down on leakage (sp from 0.99 V at 150 ns to 0.81 V at 395 ns). The dummies' gates, at vdd on the complementary enables, drew that drift from vdd through their own capacitance. Small HV NMOS now clamp sp and sn to vss while bias_en is low, and pdown reads 0.025, 0.46 and 1.98 uA at ss_cold, tt and ff_hot (``pdown``, extracted core), against 0.031, 0.46 and 1.95 uA in the ninth sign-off run. The wake-up from the clamped state is 225.8, 226.2 and 230.7 ns (``top``), one clock cycle later than before because of the fine enables' lead.
 
 **A fine change settles in about 10 ns.**
-The switches' channel charge would be multiplied sixteen times by the arrays (Y7 in the review table). With the dummies and the sections between the fixed halves, where most of that charge is common mode, the output settles within 0.1 dB of its final value 10.2, 7.8 and 13.5 ns after f1 rises at code 7 at tt, ss_cold and ff_hot (``make fine-settle``, extracted core). Without the dummies it took 22.5 ns at tt (scratch run).
+The switches' channel charge would be multiplied sixteen times by the arrays (Y7 in the review table). With the dummies and the sections between the fixed halves, where most of that charge is common mode, the output settles within 0.1 dB of its final value 10.2, 7.8 and 13.5 ns after f1 rises at code 7 at tt, ss_cold and ff_hot (one run of ``make fine-settle`` on the netlists of the tenth sign-off run, extracted core). Without the dummies it took 22.5 ns at tt (scratch run).
 
 **The five new level shifters made every macro transient 70% slower.**
 The macro's circuit grew from 2582 to 3952 equations, and a 37 ns transient of the pout bench at tt from 40 to 60 s (scratch runs of one transient). Each HV MOS adds 8 equations in the kit's model and each rppd 6, and the fourteen level shifters hold 2240 of the 3952, about two thirds of the run time. trtol of 20, which the top bench already used, now serves the pout, steps, fine and loft benches, the model's comparison transient and its switching deck. It moves the output tone by under 0.01 dB, a step by under 0.003 dB, eta by about 0.1% and a zero-envelope tone near -49 dBc by about 0.1 dB (scratch runs at tt and ss_cold), and shortens those runs by a fifth to a third. The two-tone decks keep the default, because trtol of 20 moved the macro's 20 MHz product by 0.15 dB.
+
+**The model's fine steps match the fine bench within 0.02 dB.**
+The ladder bench takes G at each fine count from the DC sweep of the V/I into the arrays and eta at each count from the switching runs. In the tenth sign-off run its fine steps differ from the fine bench's by at most 0.014 dB (step 1 at ss_cold: 1.032 against 1.046 dB), and its coarse steps from the steps and steps_low benches' by at most 0.01 dB, so the ladder's smallest and largest steps, 0.39 and 1.09 dB over the three corners, rest on figures that the transistor benches confirm at code 7 and at fine 0.
+
+**One mismatch sample's record repeated a time point.**
+The first CI run with the fine step failed on im3_mismatch: at tt, sample 8, the model's held-level record held two lines with the same time, 1.32974303e-07 s, and the reader refuses a time that does not increase. ngspice had taken two steps 0.1 fs apart, and wrdata writes 9 significant digits. Every deck that writes a record now sets numdgt to 12, 13 significant digits, and the same deck of sample 8 then gives a record that the reader takes (33798 points, scratch run). The reader still refuses a repeated time.
+
+**The fine step's first sign-off run took as long as CI allows.**
+That CI run took 59 minutes in all, 56 of them in ``signoff run signoff/odira.toml``. The same commit under ``signoff run`` on the project's machine, with other runs beside it, took 384 CPU minutes and 73 minutes of wall time: 42.5 minutes for the rows and 31 for the planted faults. A fault's run reruns its row's bench at every corner on about two cores, so the faults took two rounds of their longest bench, and the longest was the model at ff_hot with the V/I source drawn short (about 21 minutes, most of it the eighteen switching transients that only the ladder needs). The fourteen level shifters hold 308 of the macro's 470 devices: a pout run at tt took 163 s of CPU with them and 59 s with each replaced by an ideal switch (scratch runs side by side, to measure the cost only). Three changes followed, none of which changes a figure:
+
+- the ladder's switching runs (codes 1 to 7 at fine 0, code 7 at each fine count and codes 1 to 6 at fine 5) moved from the model bench to a ladder bench of their own, and the model bench runs code 7 at fine 0 alone, which is all its rows need; at tt the model bench went from 13.3 to 5.5 minutes and the ladder bench takes 6 (scratch runs, four at once);
+- codes 4 to 1 moved from the steps bench to a steps_low bench, so that the coupler fault, which the top three steps catch, reruns four codes rather than seven;
+- the project's own rows come in the order of their benches' length, so that the longest start first and the short mismatch samples fill the end.
+
+A level shifter with fewer devices (one output buffer, its complement from one inverter) would cut every macro bench further, but it changes a block that every power-up and power-down figure rests on, and it was not built here.
+
+**The worst LO feedthrough sample moved to -35.1 dBc.**
+In the tenth sign-off run the worst of the ten samples is sample 4 at every corner, -35.1, -35.4 and -35.1 dBc at tt, ss_cold and ff_hot, and every other sample lies at -43.2 dBc or lower; the ninth run's worst was -42.0 dBc at tt. The fine step added devices to the V/I, the LO buffer and the core, so every later device's mismatch draw moved and the samples are not those of the ninth run. Which mismatch sets sample 4's leak was not analysed in this run. The rows lo_feedthrough and lo_feedthrough_corners keep 5 dB of margin to their -30 dBc.
 
 Sequencer layout
 ----------------
@@ -602,6 +629,17 @@ The CPU time of every whole ``signoff run signoff/odira.toml`` is recorded here.
      - 36 min (spec 26 min, faults 11 min), and 1 min for signoff/odira_core.toml; 39.2 min for the whole .ci/run (238 CPU minutes)
      - SIGNOFF PASS on both configurations, 24 of 24 rows, every fault caught (5 of 5), signoff/pending empty
 
+   * - tenth, first try, ``.ci/run`` of the project's CI on a clean clone with the fine step
+     - not printed in the part of CI's output that was kept
+     - 56 min, and 1 min for signoff/odira_core.toml; 59 min for the whole .ci/run
+     - FAIL on im3_mismatch: the model's held-level record of tt sample 8 repeated a time point (see the fine step's notes); the same commit under ``signoff run`` on the project's machine, with other runs beside it, took 384 CPU minutes (23026 s user, 81 s system) and 73 min (spec 42.5 min, faults 31 min), with the same error, every other row met and every fault caught (6 of 6)
+   * - tenth, ``.ci/run`` on a clean clone with an empty HOME after the records' digits went to 13, the model's ladder runs and the lower steps moved to benches of their own and the rows were ordered by their benches' length
+     - 339 min (20358 s user, 76 s system), and 4.3 min for signoff/odira_core.toml
+     - 57 min (spec 38.5 min, faults 19 min), and 1 min for signoff/odira_core.toml; 59.7 min for the whole .ci/run (346 CPU minutes)
+     - SIGNOFF PASS on both configurations, 34 of 34 rows, every fault caught (6 of 6 and the layout's), signoff/pending empty
+
 The ninth run is over the 30 minutes that CI aims at. The rows added with the envelope path cost about 130 CPU minutes: ten mismatch samples of the model bench (about 4 minutes each), twenty loft samples at ss_cold and ff_hot (about 2 minutes each), the model's and the macro's two-tone at every corner (about 5.5 minutes each) and the planted AM-PM fault, which reruns that bench at every corner. The longest single run is the top bench at ss_cold (8.3 minutes), so a host twice as slow keeps each run under half of its 30-minute time-out, and the whole run would take about 80 minutes there.
+
+The tenth run took 59.7 minutes on the project's machine, at the hour that CI allows, where the ninth took 39. Its CPU time rose by 107 minutes: the fine bench and its planted fault at every corner, the lower coarse steps, the ladder's eighteen switching runs at every corner and, most of all, the five new level shifters, which hold 2240 of the macro's 3952 equations and slowed every macro transient by about 70%. The longest single run is the top bench at ss_cold, 13.1 minutes with every core busy, under half of its 30-minute time-out, and pdown takes 9.7 minutes at most. CI's own host ran signoff/odira.toml of the first try's commit in 56 minutes, 17 minutes less than the same commit took on the project's machine with other runs beside it. A level shifter with fewer devices is the change that would bring every macro bench back (see the fine step's notes).
 
 Total power at tt (pdc, ``pout``) was 98.4 mW before the LO buffer's change, 98.0 mW after it (schematic with estimated wire loads), and 97.0 mW in the fourth run above, where the output pairs' tails are drawn with 2.5 um fingers like the small segments' and draw 0.85 mA less from vdd_lo.

@@ -170,7 +170,7 @@ The plan was reviewed before design work by reading and hand calculation, and a 
    * - Y1
      - About half of the V/I's effective resistance at full scale is the pair's large-signal 2/gm, which does not track rppd, so sections sized for 5.0 dB at tt give 5.4 dB at ss_cold and 4.6 dB at ff_hot, and the step from code 7 fine 5 to code 6 fine 0 spans 0.13 to 1.34 dB over the corners.
      - Serious
-     - The sections are counts of one rppd unit, sized on a DC sweep of the V/I into the arrays and then on the fine bench, which showed that eta at code 7 falls as the first counts lower the output. The transistors' fine steps are 0.97 to 1.04 dB at every corner, and the ladder's steps stay within 0.39 to 1.09 dB (see the design notes). The ladder rows are 0.2 to 1.8 dB.
+     - The sections are counts of one rppd unit, sized on a DC sweep of the V/I into the arrays and then on the fine bench, which showed that eta at code 7 falls as the first counts lower the output. In the tenth sign-off run the transistors' fine steps are 0.97 to 1.05 dB over the three corners, and the ladder's steps stay within 0.39 to 1.09 dB (see the design notes). The ladder rows are 0.2 to 1.8 dB.
      - Rows fine_step_1 to fine_step_5 (``fine`` on the extracted core at every corner), ladder_min and ladder_max (model at every corner); ``make crossings`` runs the fine bench at the four hot, low-supply crossings and ``make mismatch`` under 30 samples.
    * - Y2
      - At fine 0 every switch is on, about 78 ohm in series with the degeneration at ss, 105 C, wcs, which lowers output power by 0.31 dB there, pout_hot_low from 4.03 to about 3.7 dBm.
@@ -190,12 +190,12 @@ The plan was reviewed before design work by reading and hand calculation, and a 
    * - Y5
      - Mismatch: a carrier left at zero envelope turns over at every phase flip and adds about 0.85 L to each product for a leak L relative to full scale, so the worst loft sample (-38.8 dBc) on -33.3 dBc in the worst phase reaches -30.1 dBc, and a looser loft budget would pass it.
      - Serious
-     - The model takes each sample's leak from the macro at zero envelope and full envelope in one deck, and prints im3_mismatch_dbc with that leak in its worst phase. The loft budget stays at -38.8 dBc or better at tt.
+     - The model takes each sample's leak from the macro at zero envelope and full envelope in one deck, and prints im3_mismatch_dbc with that leak in its worst phase. With the fine step's devices the draws moved, and in the tenth sign-off run the worst sample (sample 4) leaks -35.1 dBc at tt and reads -32.0 dBc on im3_mismatch, 2 dB inside the row (see the design notes).
      - Row im3_mismatch (ten fixed-seed samples at tt, at most -30 dBc), rows lo_feedthrough and lo_feedthrough_corners, and ``make two-tone-mismatch``, which runs the macro's two-tone under the same ten samples beside the model.
    * - Y6
      - The transistor two-tone at every corner adds run time, and a planted IM3 fault that reruns the model bench would rerun it too.
      - Minor
-     - The transistor two-tone runs in its own bench, two_tone_agree, which the planted V/I fault (row im3) does not rerun. A mismatch sample of the model bench characterises only the envelope path and the macro's leak.
+     - The transistor two-tone runs in its own bench, two_tone_agree, which the planted V/I fault (row im3) does not rerun. A mismatch sample of the model bench characterises only the envelope path and the macro's leak. For the same reason the eighteen switching runs of the power ladder sit in a ladder bench of their own, and the model bench runs gain code 7 at fine 0 alone.
      - The CPU and wall time of every whole sign-off run in the design notes.
    * - Y7
      - A fine change while awake disturbs the output: the first section's switch has about 2 pF of gate and pushes about 3 pC into the degeneration, which the arrays multiply sixteen times.
