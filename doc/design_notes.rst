@@ -336,38 +336,93 @@ The peak current from vdd in the power-up window with vdd first, 5.6 uA at every
 Mismatch
 --------
 
-``make mismatch`` runs steps and pout with 30 fixed-seed mismatch samples at tt (seeds 1 to 30, the kit's mismatch sections, extracted core with fingers merged; 20 minutes wall and 150 CPU minutes on 8 cores). Every sample gave its figures.
+``make mismatch`` runs the steps, steps_low, pout and fine benches with 30 fixed-seed mismatch samples at tt (seeds 1 to 30, the kit's mismatch sections, extracted core with fingers merged). The run below is on the netlists of the tenth sign-off run. Its 120 runs took 368 CPU minutes and 50 minutes of wall time on 8 cores. The summary was written by the target's collect and summary steps, run by hand after ``make -j8 mismatch-runs``, because the first start of the target met a concurrent ``make fine-settle`` at the core's extraction.
+
+14 of the 120 runs found no operating point ("timestep too small" at the transient's start): steps, pout and fine of seeds 3, 9 and 29, steps, steps_low and fine of seed 13, steps of seed 17 and steps_low of seed 18. They are left out of the table, which therefore holds 25 to 28 samples a figure. Before the fine step every sample converged. The loft bench met the same failure at zero envelope and was cured by a 10 G shunt on every node (see the envelope path's notes). With that shunt added by hand, seed 3's pout deck found its operating point and gave 7.56 dBm (one scratch run). Adding the shunt to the macro's held-enable decks changes decks that CI runs, so it was left for a later sign-off run. The macro's held-enable decks in CI keep no shunt, and they converge at every corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Bench, figure
+     - Samples
      - Mean
      - Standard deviation
      - Minimum
      - Maximum
-   * - step1_db
-     - 5.555
-     - 0.020
-     - 5.517
-     - 5.598
-   * - step2_db
-     - 5.804
-     - 0.024
-     - 5.756
-     - 5.846
-   * - step3_db
-     - 5.901
-     - 0.038
-     - 5.821
-     - 5.972
+   * - steps, step1_db (code 7 to 6)
+     - 25
+     - 5.540
+     - 0.022
+     - 5.484
+     - 5.582
+   * - steps, step2_db (code 6 to 5)
+     - 25
+     - 5.791
+     - 0.026
+     - 5.747
+     - 5.838
+   * - steps, step3_db (code 5 to 4)
+     - 25
+     - 5.848
+     - 0.036
+     - 5.774
+     - 5.912
+   * - steps_low, step4_db (code 4 to 3)
+     - 28
+     - 5.907
+     - 0.049
+     - 5.818
+     - 6.015
+   * - steps_low, step5_db (code 3 to 2)
+     - 28
+     - 5.987
+     - 0.069
+     - 5.864
+     - 6.191
+   * - steps_low, step6_db (code 2 to 1)
+     - 28
+     - 5.994
+     - 0.073
+     - 5.865
+     - 6.130
+   * - fine, step1_db (fine 0 to 1)
+     - 26
+     - 1.013
+     - 0.017
+     - 0.979
+     - 1.058
+   * - fine, step2_db (fine 1 to 2)
+     - 26
+     - 1.000
+     - 0.011
+     - 0.981
+     - 1.029
+   * - fine, step3_db (fine 2 to 3)
+     - 26
+     - 1.013
+     - 0.012
+     - 0.989
+     - 1.037
+   * - fine, step4_db (fine 3 to 4)
+     - 26
+     - 1.005
+     - 0.012
+     - 0.981
+     - 1.028
+   * - fine, step5_db (fine 4 to 5)
+     - 26
+     - 0.984
+     - 0.011
+     - 0.962
+     - 1.006
    * - pout_dbm (lowest of three frequencies)
-     - 7.558
-     - 0.215
-     - 7.124
-     - 7.988
+     - 27
+     - 7.623
+     - 0.228
+     - 7.069
+     - 8.096
 
-Each step varies by a few hundredths of a dB and stays at least 0.5 dB inside its limits in every sample. Output power spreads by 0.22 dB (one standard deviation). The run does not separate the causes of that spread. The array blocks and the quad segments, whose matching sets the steps and the LO feedthrough, are the devices that the drawn core places in common centroid.
+Every step stays inside its limits in every sample that converged: the coarse steps 5.48 to 6.19 dB against 5 to 7 dB, and the fine steps 0.96 to 1.06 dB against 0.8 to 1.2 dB. The fine steps spread by about 0.01 dB (one standard deviation), because the sections are counts of one rppd unit. The lower coarse steps spread most, up to 0.07 dB at the step into code 1, where the blocks and sub-segments are smallest. Output power spreads by 0.23 dB. The run does not separate the causes of that spread.
 
 Level shifter
 -------------
