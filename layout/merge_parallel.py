@@ -4,6 +4,7 @@ from pathlib import Path
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 SUMMED = ("ad", "as", "pd", "ps")
+MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
 
 
 def value(text):
@@ -15,14 +16,19 @@ def value(text):
 
 # magic extracts every finger as a device of its own, about ten times the schematic's instances, which
 # makes the macro's transients three times as slow; fingers of one model, length, finger width and nets
-# become one device of ng fingers with summed junctions, and the capacitors stay as they are
+# become one device of ng fingers with summed junctions, and resistors and capacitors stay as they are
 def merge(lines):
-    header, devices, rest = [], {}, []
+    header, devices, kept, rest = [], {}, [], []
     for line in lines:
         if not line.startswith("X"):
-            (rest if devices else header).append(line)
+            (rest if devices or kept else header).append(line)
             continue
         words = line.split()
+        if not any(MOS.fullmatch(word) for word in words[1:]):
+            kept.append(line)
+            continue
+        if len(words) < 6 or not MOS.fullmatch(words[5]):
+            raise ValueError(f"not a transistor with four terminals: {line}")
         drain, gate, source, bulk, model = words[1:6]
         parameters = dict(word.split("=", 1) for word in words[6:])
         if "ng" in parameters or "m" in parameters:
@@ -50,7 +56,7 @@ def merge(lines):
         fields += [f"{name}={merged[name]:.6g}" for name in SUMMED]
         fields += [f"{key}={text}" for key, text in others]
         out.append(f"X{index} {drain} {gate} {source} {bulk} {model} " + " ".join(fields))
-    return out + rest
+    return out + kept + rest
 
 
 def main(source, target):

@@ -16,8 +16,8 @@ def devices(lines):
 
 
 def test_swapped_fingers_join_with_summed_junctions():
-    lines = HEADER + ["X0 d g s vss nmos ad=1p pd=10u as=2p ps=12u w=8u l=1u",
-                      "X1 s g d vss nmos ad=3p pd=14u as=1p ps=10u w=8u l=1u"] + FOOTER
+    lines = HEADER + ["X0 d g s vss sg13_hv_nmos ad=1p pd=10u as=2p ps=12u w=8u l=1u",
+                      "X1 s g d vss sg13_hv_nmos ad=3p pd=14u as=1p ps=10u w=8u l=1u"] + FOOTER
     merged = merge_parallel.merge(lines)
     [device] = devices(merged)
     assert device["nets"] == ["d", "g", "s", "vss"]
@@ -28,16 +28,16 @@ def test_swapped_fingers_join_with_summed_junctions():
 
 
 def test_unequal_fingers_stay_apart():
-    lines = HEADER + ["X0 d g s vss nmos ad=1p pd=10u as=1p ps=10u w=8u l=1u",
-                      "X1 d g s vss nmos ad=1p pd=10u as=1p ps=10u w=4u l=1u"] + FOOTER
+    lines = HEADER + ["X0 d g s vss sg13_hv_nmos ad=1p pd=10u as=1p ps=10u w=8u l=1u",
+                      "X1 d g s vss sg13_hv_nmos ad=1p pd=10u as=1p ps=10u w=4u l=1u"] + FOOTER
     assert len(devices(merge_parallel.merge(lines))) == 2
 
 
 @pytest.mark.parametrize("line, message", [
-    ("X0 d g s vss nmos ad=1p pd=10u ps=10u w=8u l=1u", "missing"),
-    ("X0 d g s vss nmos ad=1p pd=10u as=0 ps=0 w=8u l=1u", "zero junction"),
-    ("X0 d g s vss nmos ad=1p pd=10u as=1p ps=10u w=8u l=1u ng=2", "multi-finger"),
-    ("X0 d g s vss nmos ad=1x pd=10u as=1p ps=10u w=8u l=1u", "not a number"),
+    ("X0 d g s vss sg13_hv_nmos ad=1p pd=10u ps=10u w=8u l=1u", "missing"),
+    ("X0 d g s vss sg13_hv_nmos ad=1p pd=10u as=0 ps=0 w=8u l=1u", "zero junction"),
+    ("X0 d g s vss sg13_hv_nmos ad=1p pd=10u as=1p ps=10u w=8u l=1u ng=2", "multi-finger"),
+    ("X0 d g s vss sg13_hv_nmos ad=1x pd=10u as=1p ps=10u w=8u l=1u", "not a number"),
 ])
 def test_bad_devices_fail(line, message):
     with pytest.raises(ValueError, match=message):
@@ -45,5 +45,16 @@ def test_bad_devices_fail(line, message):
 
 
 def test_shorted_dummy_may_have_no_source_junction():
-    lines = HEADER + ["X0 vss vss vss vss nmos ad=2p pd=16u as=0 ps=0 w=8u l=1u"] + FOOTER
+    lines = HEADER + ["X0 vss vss vss vss sg13_hv_nmos ad=2p pd=16u as=0 ps=0 w=8u l=1u"] + FOOTER
     assert len(devices(merge_parallel.merge(lines))) == 1
+
+
+def test_resistors_and_capacitors_pass_unmerged():
+    lines = HEADER + ["X0 a b vss rppd w=4u l=0.6u", "X1 a b vss rppd w=4u l=0.6u", "X2 d s cap_cmim w=10u l=10u"] + FOOTER
+    merged = merge_parallel.merge(lines)
+    assert merged[2:5] == lines[2:5] and merged[-2:] == FOOTER
+
+
+def test_transistor_with_a_missing_terminal_fails():
+    with pytest.raises(ValueError, match="four terminals"):
+        merge_parallel.merge(HEADER + ["X0 d g s sg13_hv_nmos ad=1p pd=10u as=1p ps=10u w=8u l=1u"] + FOOTER)
