@@ -6,7 +6,8 @@ ODIRA output power and supply power at three frequencies, code 7, full-scale env
 .include bench/held.sp
 .include bench/held_fine.sp
 * trtol of 20 moves the tone by under 0.01 dB and shortens the run by a fifth
-.option method=gear reltol=1e-4 klu trtol=20
+* a 10 G shunt on every node, as in the loft deck, lets the mismatch samples that had no operating point find one
+.option method=gear reltol=1e-4 klu rshunt=1e10 trtol=20
 
 .control
 set wr_singlescale

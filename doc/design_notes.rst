@@ -338,7 +338,7 @@ Mismatch
 
 ``make mismatch`` runs the steps, steps_low, pout and fine benches with 30 fixed-seed mismatch samples at tt (seeds 1 to 30, the kit's mismatch sections, extracted core with fingers merged). The run below is on the netlists of the tenth sign-off run. Its 120 runs took 368 CPU minutes and 50 minutes of wall time on 8 cores. The summary was written by the target's collect and summary steps, run by hand after ``make -j8 mismatch-runs``, because the first start of the target met a concurrent ``make fine-settle`` at the core's extraction.
 
-14 of the 120 runs found no operating point ("timestep too small" at the transient's start): steps, pout and fine of seeds 3, 9 and 29, steps, steps_low and fine of seed 13, steps of seed 17 and steps_low of seed 18. They are left out of the table, which therefore holds 25 to 28 samples a figure. Before the fine step every sample converged. The loft bench met the same failure at zero envelope and was cured by a 10 G shunt on every node (see the envelope path's notes). With that shunt added by hand, seed 3's pout deck found its operating point and gave 7.56 dBm (one scratch run). Adding the shunt to the macro's held-enable decks changes decks that CI runs, so it was left for a later sign-off run. The macro's held-enable decks in CI keep no shunt, and they converge at every corner.
+14 of the 120 runs found no operating point ("timestep too small" at the transient's start): steps, pout and fine of seeds 3, 9 and 29, steps, steps_low and fine of seed 13, steps of seed 17 and steps_low of seed 18. They are left out of the table, which therefore holds 25 to 28 samples a figure. Before the fine step every sample converged. The loft bench met the same failure at zero envelope and was cured by a 10 G shunt on every node (see the envelope path's notes). The pout, steps, steps_low and fine decks now carry the same 10 G shunt. Run again with it (``make MISMATCH_BUILD=build/mm_shunt`` on those 14 runs alone, same netlists, 57 CPU minutes), every one of the 14 found its operating point, with pout of 7.52 to 7.62 dBm, coarse steps of 5.53 to 6.03 dB and fine steps of 0.977 to 1.019 dB, inside the ranges of the table. The shunt moved pout at tt by under 0.001 dB (7.6496 against 7.65 dBm, ``signoff sim`` of pout at tt).
 
 .. list-table::
    :header-rows: 1
@@ -608,7 +608,9 @@ That CI run took 59 minutes in all, 56 of them in ``signoff run signoff/odira.to
 A level shifter with fewer devices (one output buffer, its complement from one inverter) would cut every macro bench further, but it changes a block that every power-up and power-down figure rests on, and it was not built here.
 
 **The worst LO feedthrough sample moved to -35.1 dBc.**
-In the tenth sign-off run the worst of the ten samples is sample 4 at every corner, -35.1, -35.4 and -35.1 dBc at tt, ss_cold and ff_hot, and every other sample lies at -43.2 dBc or lower; the ninth run's worst was -42.0 dBc at tt. The fine step added devices to the V/I, the LO buffer and the core, so every later device's mismatch draw moved and the samples are not those of the ninth run. Which mismatch sets sample 4's leak was not analysed in this run. The rows lo_feedthrough and lo_feedthrough_corners keep 5 dB of margin to their -30 dBc.
+In the tenth sign-off run the worst of the ten samples is sample 4 at every corner, -35.1, -35.4 and -35.1 dBc at tt, ss_cold and ff_hot, and every other sample lies at -43.2 dBc or lower; the ninth run's worst was -42.0 dBc at tt. The fine step added devices to the V/I, the LO buffer and the core, so every later device's mismatch draw moved and the samples are not those of the ninth run. The rows lo_feedthrough and lo_feedthrough_corners keep 5 dB of margin to their -30 dBc.
+
+Sample 4's leak was then taken apart in scratch runs on its tenth-run deck at tt. A copy of the kit's models scaled each chosen device's draw to zero after drawing it, so that every other device kept its draw (checked on a five-device deck), and an operating point of the fourteen array outputs at zero and full envelope stood in for the loft bench (-34.7 dBc against the bench's -35.1). With the draws of the core's two input diodes alone set to zero the probe read -42.4 dBc, with the V/I's pair alone -38.6 dBc, with its sources alone -36.2 dBc, and with the LO buffer, the bias, the level shifters and the fine sections, switches and dummies all at zero it did not move (-34.73 dBc). Array A's input diode (xad, sg13_hv_nmos, 64 by 1 um in 8 fingers, X9 of the merged extraction) drew a threshold 2.8 sigma low, and the pair's two devices (120 by 0.5 um) drew lengths 2.8 sigma apart, with the kit's 3 nm length sigma dominating at 0.5 um. Those devices are sized as before the fine step, so sample 4 is a far tail (about 3.4 sigma of an estimated -45 dBc sigma, from the probes' sensitivities) of the mismatch that the eighth and ninth runs drew too, not a weakness of the new devices. Four times the gate area of both pairs at the same W/L (diodes 128 by 2 um, pair 240 by 1 um) gave -41.2 dBc in the full loft bench, but it changes the mirror ratio and m by about 4% and puts four times the gate capacitance on the envelope path, so it was not taken. The 18 runs took about 20 minutes of one core.
 
 Sequencer layout
 ----------------
