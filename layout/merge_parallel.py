@@ -48,6 +48,11 @@ def merge(lines):
 
     out = list(header)
     for index, ((model, drain, gate, source, bulk, width, others), merged) in enumerate(devices.items()):
+        # magic gives every strip of a drain and source on one net (a charge dummy) to one side, so the
+        # sums are split evenly, as the kit would otherwise add its own junction on the empty side
+        if drain == source != gate:
+            for pair in (("ad", "as"), ("pd", "ps")):
+                merged[pair[0]] = merged[pair[1]] = (merged[pair[0]] + merged[pair[1]]) / 2
         # the kit computes a contiguous strip's junctions where as is zero; shorted dummies are exempt
         if len({drain, gate, source, bulk}) > 1 and not all(merged[name] > 0 for name in SUMMED):
             raise ValueError(f"{model} between {drain}, {gate} and {source} has a zero junction sum")

@@ -13,7 +13,7 @@ xpb ib env_p sp sp sg13_hv_pmos w=120u l=0.5u ng=12
 xrda sp m0 vss rppd w=2u l=3.28u                          $ 0.46 k; with xrdb and the switches' 39 ohm at tt, the 0.96 k of m = 0.85
 xrdb m5 sn vss rppd w=2u l=3.28u
 xcda sp m0 cap_cmim w=47.8u l=47.8u                       $ 3.4 pF across each half keeps the zero of 0.96 k with 1.63 pF; larger, the path peaks at ss_cold
-xcdb m5 sn cap_cmim w=47.8u l=47.8u
+xcdb sn m5 cap_cmim w=47.8u l=47.8u                       $ top plate at sn, as xcda's at sp, so that both bottom plates sit on the quiet ends
 
 * fine sections, each a count of one 56.4 ohm unit (a half or a quarter is two or four in parallel), sized on
 * the v/i's dc sweep and the fine bench for about 1 dB a count, because the pair's 2/gm does not track rppd
