@@ -483,7 +483,7 @@ for index, name in enumerate(NODES):
     lowest = UNIT_HEADS[1][0] - 0.15
     for side, heads in straps:
         low, high = UNIT_HEADS[side]
-        pad = (low - 0.45, high + 0.45) if name in ("m0", "m5") and side == 0 else (low - 0.15, high + 0.15)
+        pad = (low - 2.5, high + 0.45) if name in ("m0", "m5") and side == 0 else (low - 0.15, high + 0.15)
         left = min([x for x, _ in heads] + [spine - 0.5])
         right = max([x + width for x, width in heads] + [spine + 0.5])
         rect("m2", left, pad[0], right, pad[1], name, DEGENERATION_MA)
@@ -500,11 +500,13 @@ for sign, split, node, column in ((1, "sp", "m0", 0), (-1, "sn", "m5", 5)):
     x = CAP_X if sign > 0 else -CAP_X - CAP_SIZE
     top.insert(pya.CellInstArray(cap.cell_index(), pya.Trans(nm(x), nm(CAP_Y))))
     inner = sign * CAP_X
-    bus = (BUS_Y - 1.0, BUS_Y + 1.0)
+    # the bus and riser are wide because they are in series with the 0.96 k; at 88 mohm a square they
+    # add about 5 ohm a side
+    bus = (BUS_Y - 2.0, BUS_Y + 2.0)
 
     # top plate to the split node's metal4 bus, which runs on to the degeneration half
     riser = sign * (half_x + 1.0)
-    rect("m4", sign * (SPLIT_SPINE - 0.5), bus[0], riser + sign * 1.0, bus[1], split, DEGENERATION_MA)
+    rect("m4", sign * (SPLIT_SPINE - 0.5), bus[0], riser + sign * 1.5, bus[1], split, DEGENERATION_MA)
     cuts("via3", sign * SPLIT_SPINE - 0.5, bus[0], sign * SPLIT_SPINE + 0.5, bus[1], split, milliamps=DEGENERATION_MA)
     near = inner - sign * 7.2
     rect("m5", near, bus[0] - 0.5, near + sign * 3.0, bus[1] + 0.5, split)
@@ -514,8 +516,8 @@ for sign, split, node, column in ((1, "sp", "m0", 0), (-1, "sn", "m5", 5)):
     rect("tm1", near, bus[0] - 0.5, inner + sign * 0.5, bus[1] + 0.5, split, DEGENERATION_MA)
 
     # the riser down the array's side to the half's top head
-    rect("m3", riser - 1.0, HALF_TOP[0], riser + 1.0, bus[1], split, DEGENERATION_MA)
-    cuts("via3", riser - 1.0, bus[0], riser + 1.0, bus[1], split, milliamps=DEGENERATION_MA)
+    rect("m3", riser - 1.5, HALF_TOP[0], riser + 1.5, bus[1], split, DEGENERATION_MA)
+    cuts("via3", riser - 1.5, bus[0], riser + 1.5, bus[1], split, milliamps=DEGENERATION_MA)
     junction(split, riser - 1.0, riser + 1.0, *HALF_TOP, DEGENERATION_MA, to_m1=True)
 
     # bottom plate to the node's spine
