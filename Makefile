@@ -11,7 +11,7 @@ include mk/crossings.mk
 include mk/mismatch.mk
 include mk/stress.mk
 
-.PHONY: all packages test signoff network bias lobuf powerup model ladder fine-settle flow two-tone two-tone-mismatch plots clean
+.PHONY: all packages test signoff signoff-config network bias lobuf powerup model ladder fine-settle flow two-tone two-tone-mismatch plots clean
 
 all: rtl
 
@@ -23,15 +23,33 @@ test: packages rtl
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 	bash tb/run_seq.sh
 
-# every configuration is run even after one fails, with its cpu and wall time
+# every configuration is run to its release bars even after one fails, with its cpu and wall time; the drawn
+# blocks' short runs go beside the macro's, whose benches leave cores idle, and their logs follow its own
+SIGNOFF_LOGS := build/signoff-logs
 signoff: packages rtl extracted
-	status=0; \
+	rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  start=$$(date +%s); \
-	  /usr/bin/time -f "cpu time of signoff run $$config: %U s user, %S s system" $(SIGNOFF) run $$config || status=$$?; \
-	  echo "wall minutes of signoff run $$config: $$(( ($$(date +%s) - start) / 60 ))"; \
+	  case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
+	  ( $(MAKE) --no-print-directory signoff-config SIGNOFF_CONFIG=$$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	    echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
 	done; \
+	status=0; \
+	$(MAKE) --no-print-directory signoff-config SIGNOFF_CONFIG=$(CONFIG) || status=$$?; \
+	wait; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
+	  cat $(SIGNOFF_LOGS)/$$name.log; \
+	  [ "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
+
+signoff-config:
+	@start=$$(date +%s); status=0; \
+	/usr/bin/time -f "cpu time of signoff run $(SIGNOFF_CONFIG): %U s user, %S s system" \
+	  $(SIGNOFF) run $(SIGNOFF_CONFIG) --release || status=$$?; \
+	echo "wall minutes of signoff run $(SIGNOFF_CONFIG): $$(( ($$(date +%s) - start) / 60 ))"; \
 	exit $$status
 
 # block benches and the model, one at a time; results go to build/signoff/odira.sim.BENCH

@@ -198,6 +198,19 @@ The bench's chokes were tuned for 0.4 pF of drain with the schematic's 80 fF est
 **Two lanes and their source bands held too few Via3 cuts.**
 The Via3 between a lane or a source band and its riser filled only their crossing, so lanes 4 and 8a passed 0.625 and 1.25 mA through one cut, and so did each source band of segments 4 and 8a, against 0.4 mA a cut by the SG13G2 Process Specification, section 2.15. Block 4's drain tracks in the top and bottom array rows likewise passed 0.625 mA through one Via2. Where a crossing is too small, a pad on the riser's metal now reaches along the wire (0.9 um of Metal4 for segment 8a's four cuts). The script records every cut array that carries a unit's, a block's or a segment's current with that current, and fails when the cuts' rating is short of it. The rf and LO nets extract within 0.01 fF of their values before the pads.
 
+Drawn V/I converter
+-------------------
+
+odira_vi is drawn by layout/odira_vi.py and signed off on its own by signoff/odira_vi.toml (DRC, LVS, capacitance extraction, and row vi_current, the differential output current into two array input diodes at 1.0 V of envelope and fine 0, at least 0.98 mA at every corner). The sources sit in one row as dummy, A, B, B, A, dummy in one well at vdd, and the pair below them in the same order, with A's wells at sn and B's at sp. Both groups' centroids coincide, and ia against ib (120.25 um, 14 Via1 and 6 Via2 each) and env_p against env_n are equal in length and cuts, which the script checks. The five switches and their charge dummies form an array of five columns, each in a well at its own node, with a comb of well ties that keeps every P+ within the 20 um of LU.a. The 32 fine-section units are one rppd of 4 by 0.6 um on one pitch in a row under the array, each section contiguous, with dummy units in the spare slots and at the row's ends. The degeneration halves keep their own shape (2 by 3.28 um) at the two ends of that row, each beside a dummy, because their mismatch only moves the point of zero differential along the chain. The block is 290 by 116 um.
+
+The extraction (signoff/odira_vi.toml, ``make extracted``) puts 20.3 and 20.7 fF on ia and ib, 23.3 and 23.7 fF on env_p and env_n, 89 and 92 fF on sp and sn, 232 and 203 fF on m0 and m5 and about 347 fF on each of n1 to n4, mostly the wells of the switch columns. Its 1103 fingers merge into 72 devices. The bench is a DC sweep, so schematic and extraction give the same 1.093, 1.081 and 1.074 mA at tt, ss_cold and ff_hot. The sp and sn buses and risers add about 5 ohm a side in series with the 0.96 k degeneration, which a capacitance-only extraction does not carry, so they are drawn wide.
+
+**Charge dummies broke the finger merge.**
+Magic gives every strip of a device whose drain and source are one net to one terminal, so a merged charge dummy had no source junction, and the kit would have added its own in place of the zero. layout/merge_parallel.py now splits such a device's junction sums evenly between its two sides, which changes nothing electrically because both sides are one net.
+
+**Resistor dummies need their heads tied.**
+LVS drops only a device whose first three nets are equal, and an rppd's third net is the substrate, so every dummy unit has both heads strapped to a local ptap.
+
 Power-down
 ----------
 

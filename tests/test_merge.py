@@ -58,3 +58,11 @@ def test_resistors_and_capacitors_pass_unmerged():
 def test_transistor_with_a_missing_terminal_fails():
     with pytest.raises(ValueError, match="four terminals"):
         merge_parallel.merge(HEADER + ["X0 d g s sg13_hv_nmos ad=1p pd=10u as=1p ps=10u w=8u l=1u"] + FOOTER)
+
+
+def test_charge_dummy_junctions_split_between_its_sides():
+    lines = HEADER + ["X0 n g n n sg13_hv_pmos ad=4p pd=20u as=0 ps=0 w=8u l=1u",
+                      "X1 n g n n sg13_hv_pmos ad=2p pd=12u as=0 ps=0 w=8u l=1u"] + FOOTER
+    [device] = devices(merge_parallel.merge(lines))
+    assert float(device["ad"]) == pytest.approx(3e-12) and float(device["as"]) == pytest.approx(3e-12)
+    assert float(device["pd"]) == pytest.approx(16e-6) and float(device["ps"]) == pytest.approx(16e-6)
