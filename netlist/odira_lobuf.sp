@@ -3,8 +3,11 @@
 + itail icm lo_en_n bias_en_n vdd_lo vss
 
 * input coupling and common mode
-xcip lo_p inp cap_cmim w=30u l=30u                 $ 1.35 pF, 10x the stage 1 gate load
-xcin lo_n inn cap_cmim w=30u l=30u                 $ 1.35 pF, 10x the stage 1 gate load
+* every cap_cmim lists its top plate first, as LVS reads a MIM; the Metal5 bottom plate, with 10 to 17 fF to
+* substrate against the top plate's 4 to 6 fF, sits on the lower impedance side: the 50 ohm LO here, the
+* 120 ohm first-stage drains at the interstage and the output pairs' drains at the outputs
+xcip inp lo_p cap_cmim w=30u l=30u                 $ 1.35 pF, 10x the stage 1 gate load
+xcin inn lo_n cap_cmim w=30u l=30u                 $ 1.35 pF, 10x the stage 1 gate load
 xrip inp icm vss rppd w=0.5u l=10u                 $ 5.3 k, below 1% loss at the input
 xrin inn icm vss rppd w=0.5u l=10u                 $ 5.3 k, below 1% loss at the input
 
@@ -29,8 +32,8 @@ xr1n vdd_lo s1n vss rppd w=2u l=0.65u
 xmt1 t1 itail vss vss sg13_lv_nmos w=145u l=0.26u ng=29        $ 6.3 mA; the first stage's gain sets the drive at 105 C
 
 * interstage coupling
-xc2p s1p in2p cap_cmim w=40u l=40u                           $ 2.4 pF against 0.3 pF of stage 2 gates
-xc2n s1n in2n cap_cmim w=40u l=40u
+xc2p in2p s1p cap_cmim w=40u l=40u                           $ 2.4 pF against 0.3 pF of stage 2 gates
+xc2n in2n s1n cap_cmim w=40u l=40u
 xr2p in2p icm vss rppd w=0.5u l=10u
 xr2n in2n icm vss rppd w=0.5u l=10u
 
@@ -54,7 +57,7 @@ xm2nd4 s2p4 in2n t2d4 vss sg13_lv_nmos w=12u l=0.13u ng=6
 xmt2d4 t2d4 itail vss vss sg13_lv_nmos w=19.6u l=0.26u ng=8     $ 0.74 mA, 8% under its share
 xm2pd2 s2n2 in2p t2d2 vss sg13_lv_nmos w=6u l=0.13u ng=2      $ 0.2 mA a side
 xm2nd2 s2p2 in2n t2d2 vss sg13_lv_nmos w=6u l=0.13u ng=2
-xmt2d2 t2d2 itail vss vss sg13_lv_nmos w=10.75u l=0.26u ng=4    $ 0.41 mA, its share
+xmt2d2 t2d2 itail vss vss sg13_lv_nmos w=10.8u l=0.26u ng=4     $ 0.41 mA, its share; 2.7 um fingers on the layout grid, 0.5% over 10.75 um
 xm2pd1a s2n1a in2p t2d1a vss sg13_lv_nmos w=4u l=0.13u ng=2   $ 0.12 mA a side, widened with the current
 xm2nd1a s2p1a in2n t2d1a vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmt2d1a t2d1a itail vss vss sg13_lv_nmos w=6u l=0.26u ng=2      $ 0.23 mA, 16% over its share, as its feed and clamp add a quarter to its gate load
@@ -81,19 +84,21 @@ xr2pd1b vdd_lo s2p1b vss rppd w=0.5u l=6.3u
 xr2nd1b vdd_lo s2n1b vss rppd w=0.5u l=6.3u
 
 * output coupling, 5.5 pF a side in all, with segments 32 to 8a at 6.7x their gate capacitance
-xcopa s2p32 lo_gp32 cap_cmim w=41u l=41u                      $ 2.5 pF
-xcona s2n32 lo_gn32 cap_cmim w=41u l=41u
-xcopb s2p16 lo_gp16 cap_cmim w=29u l=29u                      $ 1.26 pF
-xconb s2n16 lo_gn16 cap_cmim w=29u l=29u
-xcopc s2p8a lo_gp8a cap_cmim w=20.5u l=20.5u                  $ 0.63 pF
-xconc s2n8a lo_gn8a cap_cmim w=20.5u l=20.5u
-xcopd4 s2p4 lo_gp4 cap_cmim w=18.25u l=18.25u                $ 0.5 pF, 1.6x its share, so the pair can spare current
-xcond4 s2n4 lo_gn4 cap_cmim w=18.25u l=18.25u
-xcopd2 s2p2 lo_gp2 cap_cmim w=12.5u l=12.5u                  $ 0.23 pF, 1.5x its share, against its feed's capacitance
-xcond2 s2n2 lo_gn2 cap_cmim w=12.5u l=12.5u
-xcopd1a s2p1a lo_gp1a cap_cmim w=10.5u l=10.5u               $ 0.17 pF, 2x its share, against its feed's capacitance
-xcond1a s2n1a lo_gn1a cap_cmim w=10.5u l=10.5u
-xcopd1b s2p1b lo_gp1b cap_cmim w=10.5u l=10.5u
-xcond1b s2n1b lo_gn1b cap_cmim w=10.5u l=10.5u
+* the bottom plate (17.4 fF to substrate at 41 um, 2.3 fF at 10.5 um, extracted) loads the 120 ohm to 3.4 k
+* drain rather than the quad gate, whose swing is Cc/(Cc+Cg+Cpar); the gate takes the top plate's 5.8 and 1.4 fF
+xcopa lo_gp32 s2p32 cap_cmim w=41u l=41u                      $ 2.5 pF
+xcona lo_gn32 s2n32 cap_cmim w=41u l=41u
+xcopb lo_gp16 s2p16 cap_cmim w=29u l=29u                      $ 1.26 pF
+xconb lo_gn16 s2n16 cap_cmim w=29u l=29u
+xcopc lo_gp8a s2p8a cap_cmim w=20.5u l=20.5u                  $ 0.63 pF
+xconc lo_gn8a s2n8a cap_cmim w=20.5u l=20.5u
+xcopd4 lo_gp4 s2p4 cap_cmim w=18.25u l=18.25u                $ 0.5 pF, 1.6x its share, so the pair can spare current
+xcond4 lo_gn4 s2n4 cap_cmim w=18.25u l=18.25u
+xcopd2 lo_gp2 s2p2 cap_cmim w=12.5u l=12.5u                  $ 0.23 pF, 1.5x its share, against its feed's capacitance
+xcond2 lo_gn2 s2n2 cap_cmim w=12.5u l=12.5u
+xcopd1a lo_gp1a s2p1a cap_cmim w=10.5u l=10.5u               $ 0.17 pF, 2x its share, against its feed's capacitance
+xcond1a lo_gn1a s2n1a cap_cmim w=10.5u l=10.5u
+xcopd1b lo_gp1b s2p1b cap_cmim w=10.5u l=10.5u
+xcond1b lo_gn1b s2n1b cap_cmim w=10.5u l=10.5u
 
 .ends odira_lobuf
