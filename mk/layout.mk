@@ -1,22 +1,23 @@
-# odira_core and odira_vi drawn by their KLayout scripts, and pictures of them for the documents
+# odira_core, odira_vi and odira_lobuf drawn by their KLayout scripts, and pictures of them for the documents
 
 KLAYOUT ?= klayout
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN := odira_core odira_vi odira_lobuf
 
 .PHONY: layout layout-picture extracted
 
-# the script is quick, so it runs every time and a planted fault always reaches the GDS
+# the scripts are quick, so they run every time and a planted fault always reaches the GDS
 layout:
-	$(KLAYOUT) -zz -r layout/odira_core.py
-	$(KLAYOUT) -zz -r layout/odira_vi.py
+	for cell in $(DRAWN); do $(KLAYOUT) -zz -r layout/$$cell.py || exit 1; done
 
 layout-picture: layout
 	$(KLAYOUT) -zz -rd gds=build/layout/odira_core.gds -rd png=doc/odira_core_layout.png -r layout/picture.py
 	$(KLAYOUT) -zz -rd gds=build/layout/odira_vi.gds -rd png=doc/odira_vi_layout.png -rd pixels=800 -r layout/picture.py
+	$(KLAYOUT) -zz -rd gds=build/layout/odira_lobuf.gds -rd png=doc/odira_lobuf_layout.png -rd pixels=500 -r layout/picture.py
 
-# the macro's benches simulate the drawn core from its extraction with the fingers merged back
+# the macro's benches simulate the drawn blocks from their extractions with the fingers merged back
 extracted: layout
-	$(SIGNOFF) extract signoff/odira_core.toml odira_core
-	$(PYTHON) layout/merge_parallel.py build/extracted/odira_core.spice build/extracted/odira_core_merged.spice
-	$(SIGNOFF) extract signoff/odira_vi.toml odira_vi
-	$(PYTHON) layout/merge_parallel.py build/extracted/odira_vi.spice build/extracted/odira_vi_merged.spice
+	for cell in $(DRAWN); do \
+	  $(SIGNOFF) extract signoff/$$cell.toml $$cell && \
+	  $(PYTHON) layout/merge_parallel.py build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice || exit 1; \
+	done
