@@ -211,6 +211,40 @@ Magic gives every strip of a device whose drain and source are one net to one te
 **Resistor dummies need their heads tied.**
 LVS drops only a device whose first three nets are equal, and an rppd's third net is the substrate, so every dummy unit has both heads strapped to a local ptap.
 
+Drawn LO buffer
+---------------
+
+odira_lobuf is drawn by layout/odira_lobuf.py and signed off on its own by signoff/odira_lobuf.toml (DRC, LVS, capacitance extraction, and row gate_swing_32, segment 32's differential gate swing at code 7 into the quad and the bias generator's feeds, at least 0.45 V at every corner). The first stage and each of the seven output pairs are common-centroid pairs with dummies, each with its tail beside it, and the loads come from one rppd width a pair with dummies at the ends. The output slices are stacked in the core's order of gate ports (32, 16, 8a, 4, 2, 1a, 1b), each with its two couplers on its own axis at the block's edge, so lo_gp and lo_gn of each segment leave from one edge. The script fails when p and n of any lo_g, s2, s1 or in2 pair differ in wire length or cuts, when a pair's centroids differ, or when a cut array is short of its current. The block is 183 by 408 um.
+
+Every cap_cmim lists its top plate first, as LVS reads a MIM, and its Metal5 bottom plate sits on the lower-impedance side: the 50 ohm LO at the input, the 120 ohm first-stage drains at the interstage and the output pairs' drains at the couplers. A 41 um coupler's bottom plate has 17.4 fF to substrate and its top plate 5.8 fF (a 10.5 um one 2.3 and 1.4 fF, each extracted alone), so the quad gate, whose swing is Cc/(Cc+Cg+Cpar), sees only the top plate. The extraction puts 10.5 fF on lo_gp32 down to 2.7 fF on lo_gp1b, 54 fF on s2p32 down to 10 fF on s2p1b, 53 fF on s1p and 68 fF on in2p, each within 1.4 fF of its complement. Its 434 fingers merge into 90 devices.
+
+Segment 32's swing, schematic against extraction (``signoff sim`` of lobuf_block, scratch runs), in V peak:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - schematic
+     - Magic's netlist, finger by finger (sign-off of the block)
+     - merged fingers (the macro's benches)
+   * - tt
+     - 0.572
+     - 0.517
+     - 0.555
+   * - ss_cold
+     - 0.557
+     - 0.511
+     - 0.536
+   * - ff_hot
+     - 0.533
+     - 0.469
+     - 0.523
+
+The smallest part, 1b, loses about a quarter of its swing (0.585 to 0.449 V at tt, merged), because its 3.38 k load has only about 26 fF to drive, so 10 fF of drain wiring and plate moves its pole to near 1.8 GHz. The kit's model gives separate fingers more gate capacitance than one device of ng fingers, so Magic's netlist reads 7 to 10% lower than the merged one; the macro's benches, like the core's, simulate the merged netlist, which models the fingers as the schematic does.
+
+**Drain wiring next to the tails cost swing.**
+Metal1 columns widened to 0.3 um over the active coupled 21 fF from s2p32 to its tail and 28 fF from s1 to t1. Keeping the PCell's 0.16 um strips except where the gathered current needs more cut that by 8 to 10 fF and gained 0.07 dB of output power. The in2 buses, first run 0.8 um apart, coupled 30 fF between the two sides; 6 um apart on Metal5 near the rows, in2 fell from 115 to 68 fF.
+
 Power-down
 ----------
 
