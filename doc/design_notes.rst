@@ -245,6 +245,44 @@ The smallest part, 1b, loses about a quarter of its swing (0.585 to 0.449 V at t
 **Drain wiring next to the tails cost swing.**
 Metal1 columns widened to 0.3 um over the active coupled 21 fF from s2p32 to its tail and 28 fF from s1 to t1. Keeping the PCell's 0.16 um strips except where the gathered current needs more cut that by 8 to 10 fF and gained 0.07 dB of output power. The in2 buses, first run 0.8 um apart, coupled 30 fF between the two sides; 6 um apart on Metal5 near the rows, in2 fell from 115 to 68 fF.
 
+Wires between blocks
+--------------------
+
+With the core, the V/I and the LO buffer drawn, each drawn block's own wiring, up to its ports, comes from its extraction. Every estimated load left in netlist/odira.sp lies on a net that leaves a level shifter or the bias generator, neither of which is drawn yet, so none of them left with the drawing, and each still stands for the wire from that instance to the blocks it feeds. Those nets' parts inside a drawn block are extracted as well, which counts that part twice, on the safe side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate
+     - Joins
+   * - vp
+     - 30 fF
+     - bias generator to the V/I's sources
+   * - itail, icm
+     - 30 fF each
+     - bias generator to the LO buffer
+   * - bias_en
+     - 60 fF
+     - level shifter to the bias generator
+   * - bias_en_n
+     - 60 fF
+     - level shifter to the bias generator, the V/I and the LO buffer
+   * - lo_en_n
+     - 40 fF
+     - level shifter to the LO buffer
+   * - lo_en
+     - 40 fF
+     - level shifter's true output, which no block takes
+   * - blk0_n
+     - 40 fF
+     - level shifter to the bias generator
+   * - f1 to f5, f1_n to f5_n
+     - 40 fF each
+     - level shifters to the V/I's switches and dummies
+
+The quad gate nets lo_gp* and lo_gn* carry no estimate. The LO buffer's couplers sit at its output edge with 2.7 to 10.5 fF of its own wiring on each gate net, and the macro's assembly must abut them to the core's gate ports, because a wire on the gate side costs swing in proportion to its coupler (a 1-unit part's coupler is 0.17 pF).
+
 Power-down
 ----------
 
@@ -655,7 +693,7 @@ That CI run took 59 minutes in all, 56 of them in ``signoff run signoff/odira.to
 A level shifter with fewer devices (one output buffer, its complement from one inverter) would cut every macro bench further, but it changes a block that every power-up and power-down figure rests on, and it was not built here.
 
 **The worst LO feedthrough sample moved to -35.1 dBc.**
-In the tenth sign-off run the worst of the ten samples is sample 4 at every corner, -35.1, -35.4 and -35.1 dBc at tt, ss_cold and ff_hot, and every other sample lies at -43.2 dBc or lower; the ninth run's worst was -42.0 dBc at tt. The fine step added devices to the V/I, the LO buffer and the core, so every later device's mismatch draw moved and the samples are not those of the ninth run. The rows lo_feedthrough and lo_feedthrough_corners keep 5 dB of margin to their -30 dBc.
+In the tenth sign-off run the worst of the ten samples is sample 4 at every corner, -35.1, -35.4 and -35.1 dBc at tt, ss_cold and ff_hot, and every other sample lies at -43.2 dBc or lower; the ninth run's worst was -42.0 dBc at tt. The fine step added devices to the V/I, the LO buffer and the core, so every later device's mismatch draw moved and the samples are not those of the ninth run. The rows lo_feedthrough and lo_feedthrough_corners keep 5 dB of margin to their -30 dBc. In the eleventh run, with the V/I and the LO buffer extracted, the blocks' devices come in another order and number, so every draw moved again: the worst of ten samples is sample 9 at every corner, -38.1, -39.2 and -37.3 dBc at tt, ss_cold and ff_hot, and im3_mismatch reads -33.9 dBc (sample 6). The budget of -38.8 dBc at tt for the worst sample with both blocks extracted is missed by 0.7 dB. It was set from the eighth run's worst sample, and the analysis below shows that such a sample is a tail of the core's input diodes and the V/I's pair, which drawing did not change, so it is recorded with that cause and not mended in the layout.
 
 Sample 4's leak was then taken apart in scratch runs on its tenth-run deck at tt. A copy of the kit's models scaled each chosen device's draw to zero after drawing it, so that every other device kept its draw (checked on a five-device deck), and an operating point of the fourteen array outputs at zero and full envelope stood in for the loft bench (-34.7 dBc against the bench's -35.1). With the draws of the core's two input diodes alone set to zero the probe read -42.4 dBc, with the V/I's pair alone -38.6 dBc, with its sources alone -36.2 dBc, and with the LO buffer, the bias, the level shifters and the fine sections, switches and dummies all at zero it did not move (-34.73 dBc). Array A's input diode (xad, sg13_hv_nmos, 64 by 1 um in 8 fingers, X9 of the merged extraction) drew a threshold 2.8 sigma low, and the pair's two devices (120 by 0.5 um) drew lengths 2.8 sigma apart, with the kit's 3 nm length sigma dominating at 0.5 um. Those devices are sized as before the fine step, so sample 4 is a far tail (about 3.4 sigma of an estimated -45 dBc sigma, from the probes' sensitivities) of the mismatch that the eighth and ninth runs drew too, not a weakness of the new devices. Four times the gate area of both pairs at the same W/L (diodes 128 by 2 um, pair 240 by 1 um) gave -41.2 dBc in the full loft bench, but it changes the mirror ratio and m by about 4% and puts four times the gate capacitance on the envelope path, so it was not taken. The 18 runs took about 20 minutes of one core.
 
@@ -741,9 +779,15 @@ The CPU time of every whole ``signoff run signoff/odira.toml`` is recorded here.
      - 339 min (20358 s user, 76 s system), and 4.3 min for signoff/odira_core.toml
      - 57 min (spec 38.5 min, faults 19 min), and 1 min for signoff/odira_core.toml; 59.7 min for the whole .ci/run (346 CPU minutes)
      - SIGNOFF PASS on both configurations, 34 of 34 rows, every fault caught (6 of 6 and the layout's), signoff/pending empty
+   * - eleventh, ``.ci/run`` on a clean clone with an empty HOME, with the V/I and the LO buffer drawn and extracted, every configuration run with ``--release`` and the three block configurations beside the macro's
+     - 367 min (21924 s user, 84 s system), and 5.9, 2.9 and 1.1 min for signoff/odira_core.toml, signoff/odira_lobuf.toml and signoff/odira_vi.toml
+     - 63 min (spec 41.0 min, faults 22.9 min), and 3, 1 and 0 min for the three block configurations, which ran beside it; 64.8 min for the whole .ci/run (378 CPU minutes)
+     - SIGNOFF PASS on all four configurations at their release bars, 34 of 34 rows, every fault caught (6 of 6, and one layout fault in each block configuration), signoff/pending empty
 
 The ninth run is over the 30 minutes that CI aims at. The rows added with the envelope path cost about 130 CPU minutes: ten mismatch samples of the model bench (about 4 minutes each), twenty loft samples at ss_cold and ff_hot (about 2 minutes each), the model's and the macro's two-tone at every corner (about 5.5 minutes each) and the planted AM-PM fault, which reruns that bench at every corner. The longest single run is the top bench at ss_cold (8.3 minutes), so a host twice as slow keeps each run under half of its 30-minute time-out, and the whole run would take about 80 minutes there.
 
 The tenth run took 59.7 minutes on the project's machine, at the hour that CI allows, where the ninth took 39. Its CPU time rose by 107 minutes: the fine bench and its planted fault at every corner, the lower coarse steps, the ladder's eighteen switching runs at every corner and, most of all, the five new level shifters, which hold 2240 of the macro's 3952 equations and slowed every macro transient by about 70%. The longest single run is the top bench at ss_cold, 13.1 minutes with every core busy, under half of its 30-minute time-out, and pdown takes 9.7 minutes at most. CI's own host ran signoff/odira.toml of the first try's commit in 56 minutes, 17 minutes less than the same commit took on the project's machine with other runs beside it. A level shifter with fewer devices is the change that would bring every macro bench back (see the fine step's notes).
+
+The eleventh run took 64.8 minutes on the project's machine with nothing else running, 5 minutes more than the tenth. The extracted V/I and LO buffer cost the macro's benches about 7% (spec 41.0 against 38.5 minutes), and the faults phase grew from 19 to 22.9 minutes, because the planted coupler and V/I source faults now rebuild the layouts and extractions and the AM-PM fault's transistor two-tone ends last, alone. The block configurations run beside the macro's and add no wall time. CI's host ran the tenth run in 48.4 minutes against 59.7 here, so the eleventh should take about 53 minutes there. The longest single run is again the top bench at ss_cold, 13.6 minutes with every core busy, under half of its 30-minute time-out.
 
 Total power at tt (pdc, ``pout``) was 98.4 mW before the LO buffer's change, 98.0 mW after it (schematic with estimated wire loads), and 97.0 mW in the fourth run above, where the output pairs' tails are drawn with 2.5 um fingers like the small segments' and draw 0.85 mA less from vdd_lo.

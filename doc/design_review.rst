@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan against the specification added two cases (S1 and S2). The first whole circuit was then reviewed from its netlists, benches and a clean sign-off run (V1 to V6), and the changes made for that review were reviewed as a changed plan before they were built (W1 to W7, and W8 to W11 for a second change). A filter on the V/I sources' gate bias, added to lower the output noise, was reviewed as a changed plan before it was built (X1 and X2). The plan for the work after the specification was reviewed from the landed design (Y1 to Y7, of which Y1 to Y3 and Y7 belong to the fine step), and the change to the envelope path was reviewed as a changed plan before it was built (Z1 to Z3). Each finding is listed with the case that fails, its severity, the fix that the design carries and the test or run that covers it. Where the cover is not built yet, the table says so.
+The plan was reviewed before design work by reading and hand calculation, and a second reading of the plan against the specification added two cases (S1 and S2). The first whole circuit was then reviewed from its netlists, benches and a clean sign-off run (V1 to V6), and the changes made for that review were reviewed as a changed plan before they were built (W1 to W7, and W8 to W11 for a second change). A filter on the V/I sources' gate bias, added to lower the output noise, was reviewed as a changed plan before it was built (X1 and X2). The plan for the work after the specification was reviewed from the landed design (Y1 to Y7, of which Y1 to Y3 and Y7 belong to the fine step), and the change to the envelope path was reviewed as a changed plan before it was built (Z1 to Z3). The plan for the macro's assembly and for power that follows the output was reviewed against the specification and the circuit as built (M1 to M6), and none of its fixes is built yet. Each finding is listed with the case that fails, its severity, the fix that the design carries and the test or run that covers it. Where the cover is not built yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,33 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - Minor
      - Confirmed: with the response at zero envelope alone the model missed the macro by up to 4.8 dB (scratch runs with 1.94 pF across the degeneration). The model now measures the path at envelope levels 0 to 0.6 and weights the responses of the two levels beside the envelope's level at each instant, which agrees with the macro within 0.5 dB at every corner.
      - Row im3_agree at every corner.
+   * - M1
+     - Clamping an idle segment's gates pulls vgq down through the isolation resistors: vgq is a 2.5 k Thevenin source at 2.0 V, and with segment 32's gates clamped behind their 1 k of feeds it falls to about 0.57 V at code 6, the arrays leave saturation and the first coarse step fails at every corner. An idle device with its gate at 0 V also holds about 4.0 V from drain to gate at vdd 3.6 V.
+     - Serious
+     - No clamp. An idle segment's gates stay at vgq, its source floats about a threshold below, and both devices of each side sit at zero current.
+     - Not built yet (power that follows the output). Planned: rows pdc_code_6 and pdc_code_5 with the coarse steps judged with the gating in place, and ``make stress`` printing the idle segment's drain-to-gate voltage.
+   * - M2
+     - A pair that starts with its block kicks the quad gates: a tail that starts drops its coupler's plate by about 0.39 V, about 0.33 V on the gates, which recovers in about 31 ns against the 15 ns rule, at wake-up and at every code increase.
+     - Serious
+     - Three pair enables of their own (17 level shifters), set with lo_en at wake-up, two cycles before the blocks on a code increase and after them on a decrease.
+     - Not built yet (power that follows the output). Planned: rows code_up and code_down at every corner and the order checks of the sequencer's testbench.
+   * - M3
+     - A 50 fF budget on the gate nets is far too loose for the small segments: 50 fF costs 1.7% of swing on segment 32 (2.5 pF coupler) but about 35% on a 1-unit part of 8b (about 80 fF of coupler), which moves coarse steps 4 to 3 and 3 to 2 by about 1 dB.
+     - Serious
+     - No wire between blocks on the gate side. The drawn LO buffer keeps its couplers at its output edge, with 2.7 to 10.5 fF of its own wiring on the gate nets (signoff/odira_lobuf.toml); the macro's assembly must abut them to the core's gate ports or move them into the core, with at most 1% of each coupler outside the blocks' extraction.
+     - The LO buffer's extraction in every row of the macro. Not built yet for the assembly: its script's check of each gate net's outside capacitance, and coarse and fine steps within 0.1 dB with the macro extracted.
+   * - M4
+     - Switching off pairs unloads the first stage: with segment 32's pair off at code 6 its node's pole moves, the code-6 gate swing rises 5 to 10% at ff_hot and step 7 to 6 falls to 4.6 to 5.0 dB against its 5.0 dB.
+     - Serious
+     - The first stage sees the same load at every code, by a matched dummy switched by the complementary enables or a first-stage tail scaled with them.
+     - Not built yet (power that follows the output). Planned: the LO buffer bench printing swing and eta at codes 7 and 6 with the gating at ff_hot and the hot crossings, and coarse_step_1 at every corner.
+   * - M5
+     - A code-change bench that wakes the macro first runs about 15 minutes at ss_cold, over half of its 30-minute time-out before the whole macro's extraction slows it.
+     - Serious
+     - Each code change is its own deck that starts awake, with the enables driven through the level shifters in the sequencer's order.
+     - Not built yet (power that follows the output). Planned: rows code_up and code_down, each run's CPU time recorded.
+   * - M6
+     - The first sketch put the LO and RF pins on one edge; vss carries about 41 mA at code 7, the LO buffer's 20 mA as well as the arrays'; the run-time section gave a stale base.
+     - Minor
+     - LO and RF pins on opposite edges, the rails sized for 41 mA with the IR drop printed, and the run time taken from the ninth run's 238 CPU minutes.
+     - Not built yet (the macro's assembly). The CPU and wall time of every whole sign-off run are in the design notes.

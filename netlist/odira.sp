@@ -30,7 +30,7 @@ xlobuf lo_p lo_n lo_gp32 lo_gn32 lo_gp16 lo_gn16 lo_gp8a lo_gn8a lo_gp4 lo_gn4 l
 xbias iref vp itail icm lo_gp32 lo_gn32 lo_gp16 lo_gn16 lo_gp8a lo_gn8a lo_gp4 lo_gn4 lo_gp2 lo_gn2
 + lo_gp1a lo_gn1a lo_gp1b lo_gn1b bias_en bias_en_n blk0 blk0_n vdd vss odira_bias
 
-* estimated wire loads between blocks; the core's own nets are carried by its extracted layout
+* estimated wire loads between blocks; the drawn blocks' own wiring is carried by their extracted layouts
 cw_vp vp vss 30f
 cw_itail itail vss 30f
 cw_icm icm vss 30f
