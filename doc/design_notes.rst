@@ -283,6 +283,52 @@ With the core, the V/I and the LO buffer drawn, each drawn block's own wiring, u
 
 The quad gate nets lo_gp* and lo_gn* carry no estimate. The LO buffer's couplers sit at its output edge with 2.7 to 10.5 fF of its own wiring on each gate net, and the macro's assembly must abut them to the core's gate ports, because a wire on the gate side costs swing in proportion to its coupler (a 1-unit part's coupler is 0.17 pF).
 
+The macro with three blocks extracted
+------------------------------------
+
+The tenth sign-off run simulated the V/I and the LO buffer as schematics with the core extracted, and the eleventh simulated all three extracted. The held-enable decks gained a 10 G shunt on every node between the two runs, which moves pout at tt by under 0.001 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt, tenth / eleventh
+     - ss_cold, tenth / eleventh
+     - ff_hot, tenth / eleventh
+   * - pout_max (dBm)
+     -
+     - 7.65 / 7.23
+     - 7.98 / 7.57
+     - 6.08 / 5.68
+   * - pout_hot_low (dBm)
+     - at most 0.5 dB lost, at least 3 dBm
+     - 4.61 / 4.20
+     - 4.04 / 3.58
+     - 4.99 / 4.65
+   * - fine steps 1 to 5, largest change (dB)
+     - at most 0.05 dB
+     - 0.019
+     - 0.012
+     - 0.025
+   * - coarse steps 1 to 6 (dB)
+     -
+     - 5.54 to 5.97 / 5.70 to 6.27
+     - 5.52 to 5.97 / 5.66 to 6.24
+     - 5.52 to 5.98 / 5.72 to 6.29
+   * - LO feedthrough, worst of ten samples (dBc)
+     - -38.8 or better at tt
+     - -35.1 / -38.1
+     - -35.4 / -39.2
+     - -35.1 / -37.3
+   * - im3_agree (dB)
+     -
+     - -1.51 / -1.34
+     - -1.73 / -1.09
+     - -1.18 / -1.04
+
+The output power budget holds: the two blocks' extraction costs 0.34 to 0.46 dB, and a scratch pout run at ss_cold, 105 C and the low supplies with the LO buffer alone extracted gave the same 0.46 dB (4.04 to 3.58 dBm). A fine bench at tt with the V/I alone extracted moved every fine step by under 0.001 dB, so the fine steps' larger changes come from the LO buffer's lower swing, which lowers eta, and the fine budget on the V/I's extraction holds. The coarse steps from code 5 to 2 became 0.06 to 0.27 dB longer than 6.02 dB, because the small output pairs lose more swing to their drain wiring than segment 32 does (1b 0.45 V against 32 at 0.56 V, tt, merged extraction). The two-tone agreement improved at every corner, and a two_tone_agree run at ss_cold with the V/I alone extracted already gave -1.24 dB (scratch run, 7.7 CPU minutes). The LO feedthrough budget is missed by 0.7 dB with its cause under the envelope path's notes.
+
 Power-down
 ----------
 
@@ -421,9 +467,9 @@ The peak current from vdd in the power-up window with vdd first, 5.6 uA at every
 Mismatch
 --------
 
-``make mismatch`` runs the steps, steps_low, pout and fine benches with 30 fixed-seed mismatch samples at tt (seeds 1 to 30, the kit's mismatch sections, extracted core with fingers merged). The run below is on the netlists of the tenth sign-off run. Its 120 runs took 368 CPU minutes and 50 minutes of wall time on 8 cores. The summary was written by the target's collect and summary steps, run by hand after ``make -j8 mismatch-runs``, because the first start of the target met a concurrent ``make fine-settle`` at the core's extraction.
+``make mismatch`` runs the steps, steps_low, pout and fine benches with 30 fixed-seed mismatch samples at tt (seeds 1 to 30, the kit's mismatch sections, the drawn core, V/I and LO buffer extracted with fingers merged). The run below is on the netlists of the eleventh sign-off run, with the 10 G shunt in every held-enable deck. Its 120 runs took 526 CPU minutes and 70 minutes of wall time on 8 cores (``make -j8 mismatch``).
 
-14 of the 120 runs found no operating point ("timestep too small" at the transient's start): steps, pout and fine of seeds 3, 9 and 29, steps, steps_low and fine of seed 13, steps of seed 17 and steps_low of seed 18. They are left out of the table, which therefore holds 25 to 28 samples a figure. Before the fine step every sample converged. The loft bench met the same failure at zero envelope and was cured by a 10 G shunt on every node (see the envelope path's notes). The pout, steps, steps_low and fine decks now carry the same 10 G shunt. Run again with it (``make MISMATCH_BUILD=build/mm_shunt`` on those 14 runs alone, same netlists, 57 CPU minutes), every one of the 14 found its operating point, with pout of 7.52 to 7.62 dBm, coarse steps of 5.53 to 6.03 dB and fine steps of 0.977 to 1.019 dB, inside the ranges of the table. The shunt moved pout at tt by under 0.001 dB (7.6496 against 7.65 dBm, ``signoff sim`` of pout at tt).
+Three of the 120 runs failed: the fine decks of seeds 18, 20 and 27, each at the operating point of one or two of its six transients (fine 3 and 4 in seed 18, fine 4 in seed 20, fine 5 in seed 27, "timestep too small"), while the deck's other counts ran. They are left out of the table, which holds 27 samples for the fine steps and 30 for the rest, and the target exits non-zero on them, as written. The shunt cured every run that had failed on the tenth run's netlists (14 runs), but these three are new, and their cause was not analysed. The fine bench of the sign-off runs converged at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -435,79 +481,79 @@ Mismatch
      - Minimum
      - Maximum
    * - steps, step1_db (code 7 to 6)
-     - 25
-     - 5.540
-     - 0.022
-     - 5.484
-     - 5.582
+     - 30
+     - 5.704
+     - 0.019
+     - 5.661
+     - 5.744
    * - steps, step2_db (code 6 to 5)
-     - 25
-     - 5.791
-     - 0.026
-     - 5.747
-     - 5.838
+     - 30
+     - 6.010
+     - 0.022
+     - 5.981
+     - 6.064
    * - steps, step3_db (code 5 to 4)
-     - 25
-     - 5.848
-     - 0.036
-     - 5.774
-     - 5.912
+     - 30
+     - 6.209
+     - 0.042
+     - 6.118
+     - 6.292
    * - steps_low, step4_db (code 4 to 3)
-     - 28
-     - 5.907
-     - 0.049
-     - 5.818
-     - 6.015
+     - 30
+     - 6.229
+     - 0.043
+     - 6.088
+     - 6.291
    * - steps_low, step5_db (code 3 to 2)
-     - 28
-     - 5.987
-     - 0.069
-     - 5.864
-     - 6.191
+     - 30
+     - 6.285
+     - 0.094
+     - 6.085
+     - 6.471
    * - steps_low, step6_db (code 2 to 1)
-     - 28
-     - 5.994
-     - 0.073
-     - 5.865
-     - 6.130
+     - 30
+     - 5.922
+     - 0.118
+     - 5.680
+     - 6.123
+   * - pout, pout_dbm (dBm)
+     - 30
+     - 7.197
+     - 0.202
+     - 6.710
+     - 7.580
    * - fine, step1_db (fine 0 to 1)
-     - 26
-     - 1.013
-     - 0.017
-     - 0.979
-     - 1.058
-   * - fine, step2_db (fine 1 to 2)
-     - 26
+     - 27
+     - 1.034
+     - 0.018
      - 1.000
-     - 0.011
-     - 0.981
-     - 1.029
+     - 1.072
+   * - fine, step2_db (fine 1 to 2)
+     - 27
+     - 1.016
+     - 0.013
+     - 0.988
+     - 1.041
    * - fine, step3_db (fine 2 to 3)
-     - 26
-     - 1.013
+     - 27
+     - 1.024
      - 0.012
+     - 1.000
+     - 1.049
+   * - fine, step4_db (fine 3 to 4)
+     - 27
+     - 1.013
+     - 0.011
      - 0.989
      - 1.037
-   * - fine, step4_db (fine 3 to 4)
-     - 26
-     - 1.005
-     - 0.012
-     - 0.981
-     - 1.028
    * - fine, step5_db (fine 4 to 5)
-     - 26
-     - 0.984
-     - 0.011
-     - 0.962
-     - 1.006
-   * - pout_dbm (lowest of three frequencies)
      - 27
-     - 7.623
-     - 0.228
-     - 7.069
-     - 8.096
+     - 0.990
+     - 0.011
+     - 0.972
+     - 1.019
 
-Every step stays inside its limits in every sample that converged: the coarse steps 5.48 to 6.19 dB against 5 to 7 dB, and the fine steps 0.96 to 1.06 dB against 0.8 to 1.2 dB. The fine steps spread by about 0.01 dB (one standard deviation), because the sections are counts of one rppd unit. The lower coarse steps spread most, up to 0.07 dB at the step into code 1, where the blocks and sub-segments are smallest. Output power spreads by 0.23 dB. The run does not separate the causes of that spread.
+Every step stays inside its limits in every sample: the coarse steps 5.66 to 6.47 dB against 5 to 7 dB, and the fine steps 0.97 to 1.07 dB against 0.8 to 1.2 dB. The fine steps spread by about 0.01 to 0.02 dB (one standard deviation), because the sections are counts of one rppd unit. The lower coarse steps spread most, up to 0.12 dB at the step into code 1, where the blocks and sub-segments are smallest. Output power spreads by 0.20 dB. The run does not separate the causes of that spread. On the tenth run's netlists (V/I and LO buffer as schematics, 106 converged runs, 368 CPU minutes) the coarse steps were 5.48 to 6.19 dB, the fine steps 0.96 to 1.06 dB and pout spread by 0.23 dB.
 
 Level shifter
 -------------
