@@ -464,6 +464,49 @@ The weakest drive is ss at 105 C with bcs passives (0.47 V, eta 0.68), where the
 
 The peak current from vdd in the power-up window with vdd first, 5.6 uA at every crossing before the fine step, is now 22 to 29 uA. Every shifter's y stays under 0.45 V and every y_n at vdd in that window, so the shifters stay off. The cause of the rise was not analysed in this run.
 
+The crossings were run again on the netlists of the eleventh sign-off run, with the core, the V/I and the LO buffer extracted (``make -j8 crossings``, 218 CPU minutes, 33 minutes of wall time). Every macro run gave its figures. One block run failed: the LO buffer bench at sf, 105 C, 3.0 V, wcs stopped on "argument out of range for divide" in its own measurement, so that crossing has no gate swing or eta, and the target exits non-zero on it. Its cause was not analysed. The macro benches at the same crossing gave their figures.
+
+.. list-table:: Macro benches at the hot, low-supply crossings, three blocks extracted
+   :header-rows: 1
+
+   * - Process, passives
+     - pout (dBm)
+     - Coarse steps 1 to 6 (dB)
+     - Fine steps 1 to 5 (dB)
+     - Wake-up (ns)
+     - ready margin (ns)
+     - pout after ready (dBm)
+   * - ss, wcs
+     - 3.58
+     - 5.78, 6.16, 6.35, 6.33, 6.29, 5.94
+     - 1.05, 1.01, 1.01, 0.99, 0.96
+     - 227.0
+     - 47.2
+     - 3.61
+   * - sf, wcs
+     - 3.65
+     - 5.76, 6.14, 6.33, 6.32, 6.28, 5.94
+     - 1.08, 1.03, 1.03, 1.01, 0.98
+     - 229.1
+     - 45.1
+     - 3.68
+   * - ff, wcs
+     - 4.38
+     - 5.71, 6.09, 6.27, 6.29, 6.25, 5.94
+     - 1.09, 1.04, 1.04, 1.02, 0.99
+     - 229.5
+     - 44.7
+     - 4.40
+   * - ss, bcs
+     - 3.54
+     - 5.75, 6.13, 6.31, 6.31, 6.25, 5.95
+     - 1.00, 0.98, 0.99, 0.98, 0.96
+     - 227.0
+     - 47.2
+     - 3.71
+
+Output power at these crossings fell by 0.36 to 0.46 dB against the tables above, and the lowest, 3.54 dBm at ss with bcs passives, keeps 0.54 dB over 3 dBm. The coarse steps are 5.71 to 6.35 dB and the fine steps 0.96 to 1.09 dB, inside their limits. The LO buffer bench gave segment 32 a swing of 0.455 to 0.498 V at the hot, low-supply crossings (0.594 V at ff, 105 C, 3.6 V) and eta at code 7 of 0.65 to 0.72 there.
+
 Mismatch
 --------
 
