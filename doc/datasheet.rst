@@ -280,7 +280,7 @@ The steps at gain code 7 on transistors and the ladder's smallest and largest st
      - 13.5
      - ns
 
-The settling time is taken from the rising edge of f1 at the level shifter's input, with the whole macro awake at full-scale envelope (``make fine-settle``, extracted core with the V/I and the LO buffer as schematics, before they were drawn, outside CI). A change of fine while awake takes effect at the next clock edge.
+The settling time is taken from the rising edge of f1 at the level shifter's input, with the whole macro awake at full-scale envelope (``make fine-settle``, extracted core with the V/I and the LO buffer as schematics, before they were drawn, outside CI).
 
 Output power of each level at 2.44 GHz with a full-scale envelope, from the model (``ladder`` bench, each corner of the eleventh sign-off run in the design notes), in dBm:
 
@@ -621,7 +621,7 @@ Any carrier left at zero envelope turns over with the LO's inversions and adds t
 Wake-up and power-down
 ----------------------
 
-A rising en passes the two-flop synchroniser and sets the fine enables f[5:1] from the registered fine count. bias_en follows one clock cycle later, so the V/I starts on its final degeneration. lo_en follows 3 clock cycles after bias_en and core_en with the block enables 2 cycles after that, and ready rises 2 cycles after core_en. From bias_en until the first block is enabled, fast paths hold the quad gate bias, the LO buffer's common mode and the V/I sources' gate bias, so that every node has settled when the core starts. When en falls, core_en, the blocks and ready fall first, and lo_en and bias_en follow 2 cycles later, with the fine enables. A change of fine while awake takes effect at the next clock edge. In power-down every current is cut and the floating nodes are clamped.
+A rising en passes the two-flop synchroniser and sets the fine enables f[5:1] from the registered fine count. bias_en follows one clock cycle later, so the V/I starts on its final degeneration. lo_en follows 3 clock cycles after bias_en and core_en with the block enables 2 cycles after that, and ready rises 2 cycles after core_en. From bias_en until the first block is enabled, fast paths hold the quad gate bias, the LO buffer's common mode and the V/I sources' gate bias, so that every node has settled when the core starts. When en falls, core_en, the blocks and ready fall first, and lo_en and bias_en follow 2 cycles later, with the fine enables. A change of gain or fine while awake is registered at the next rising clk edge and reaches blk[6:0] and f[5:1] at the edge after that, one clock cycle later. In power-down every current is cut and the floating nodes are clamped.
 
 .. list-table::
    :header-rows: 1

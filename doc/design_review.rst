@@ -247,3 +247,8 @@ The plan was reviewed before design work by reading and hand calculation, and a 
      - Minor
      - LO and RF pins on opposite edges, the rails sized for 41 mA with the IR drop printed, and the run time taken from the ninth run's 238 CPU minutes.
      - Not built yet (the macro's assembly). The CPU and wall time of every whole sign-off run are in the design notes.
+   * - Q1
+     - The datasheet gave the latency of a fine change while awake as one clock edge; f[5:1] moves at the second.
+     - Minor
+     - The datasheet states the two-edge latency of gain and fine once.
+     - The sequencer testbench's step_gain and step_fine.
