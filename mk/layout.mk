@@ -6,8 +6,16 @@ DRAWN := odira_core odira_vi odira_lobuf
 
 .PHONY: layout layout-picture extracted
 
+# The kit's PyCell library writes each preprocessed module to a fixed name in the
+# temporary folder and deletes it after import, so two KLayout runs that share that
+# folder (fault copies built side by side) can delete each other's file. Each tree
+# therefore gives KLayout, and the extraction it calls, a temporary folder of its own.
+LAYOUT_TMP := $(CURDIR)/build/tmp
+layout layout-picture extracted: export TMPDIR := $(LAYOUT_TMP)
+
 # the scripts are quick, so they run every time and a planted fault always reaches the GDS
 layout:
+	mkdir -p $(LAYOUT_TMP)
 	for cell in $(DRAWN); do $(KLAYOUT) -zz -r layout/$$cell.py || exit 1; done
 
 layout-picture: layout
