@@ -243,7 +243,7 @@ Segment 32's swing, schematic against extraction (``signoff sim`` of lobuf_block
 The smallest part, 1b, loses about a quarter of its swing (0.585 to 0.449 V at tt, merged), because its 3.38 k load has only about 26 fF to drive, so 10 fF of drain wiring and plate moves its pole to near 1.8 GHz. The kit's model gives separate fingers more gate capacitance than one device of ng fingers, so Magic's netlist reads 7 to 10% lower than the merged one; the macro's benches, like the core's, simulate the merged netlist, which models the fingers as the schematic does.
 
 **Drain wiring next to the tails cost swing.**
-Metal1 columns widened to 0.3 um over the active coupled 21 fF from s2p32 to its tail and 28 fF from s1 to t1. Keeping the PCell's 0.16 um strips except where the gathered current needs more cut that by 8 to 10 fF and gained 0.07 dB of output power. The in2 buses, first run 0.8 um apart, coupled 30 fF between the two sides; 6 um apart on Metal5 near the rows, in2 fell from 115 to 68 fF.
+Metal1 columns widened to 0.3 um over the active coupled 21 fF from s2p32 to its tail and 28 fF from s1 to t1. Keeping the PCell's 0.16 um strips except where the gathered current needs more cut that by 8 to 10 fF and gained 0.07 dB of output power. A strip widens to 0.3 um where its gathered current passes 0.16 mA and to its full width only where it passes 0.3 mA, so in the first stage's tail, whose inner strips carry 0.43 mA at a 0.64 um pitch, the 0.44 um parts of two neighbours lie at opposite ends of the finger, and each faces only the PCell's 0.16 um strip of its neighbour, 0.34 um away (measured on the drawn layout). Two 0.44 um strips side by side over the whole finger would stand 0.20 um apart, against the 0.22 um that the SG13G2 rule M1.e asks beside a Metal1 line wider than 0.3 um over a run of more than 1.0 um. The script fails when two neighbouring strips of a device break M1.b or M1.e. The in2 buses, first run 0.8 um apart, coupled 30 fF between the two sides; 6 um apart on Metal5 near the rows, in2 fell from 115 to 68 fF.
 
 Wires between blocks
 --------------------

@@ -200,21 +200,36 @@ def row(x, y, parts, bands, via_bands={}):
             continue
 
         # over the active a strip keeps the PCell's 0.16 um of metal1 until its gathered current needs more,
-        # which cuts the drains' coupling to the sources beside them by a third
+        # which cuts the drains' coupling to the sources beside them by a third; it widens to 0.3 um where its
+        # current passes 0.16 mA and to its full width only where it passes 0.3 mA, so the parts of two
+        # neighbours wider than 0.3 um lie at opposite ends of the finger (Metal1 rules M1.b and M1.e: 0.18 um,
+        # and 0.22 um beside a line wider than 0.3 um over a run of more than 1.0 um)
         per_finger = part.get("ma", 0) / ng
+        spans = []
         for index, strip in enumerate(strips):
             net = part["drain"] if index % 2 else part["source"]
             low, high = part.get("bands", {}).get(net) or via_bands.get(net, bands[net])
             milliamps = per_finger * (2 if 0 < index < ng else 1)
             half = max(0.3, math.ceil(milliamps / M1_MA_PER_UM / 0.01 - 1e-6) * 0.01) / 2
-            if pitch - 2 * half < 0.18:
-                fail(f"{net} takes {milliamps:g} mA from one strip, more than metal1 at a {pitch:g} um pitch carries")
-            wide = finger * max(0.0, 1 - M1_MA_PER_UM * 0.16 / milliamps) if milliamps else 0.0
-            if low < y:
-                rect("m1", strip - half, low, strip + half, y + wide, net)
-            else:
-                rect("m1", strip - half, y + finger - wide, strip + half, high, net)
+            # each step (half width, from, to) reaches from the exit end as far as the narrower metal is short
+            steps = [(0.08, y, y + finger)]
+            for step, narrower in ((0.15, 0.16), (half, 0.3)):
+                if step > steps[-1][0]:
+                    reach = finger * max(0.0, 1 - M1_MA_PER_UM * narrower / milliamps) if milliamps else 0.0
+                    if low < y:
+                        steps.append((step, low, y + reach))
+                    else:
+                        steps.append((step, y + finger - reach, high))
+                    rect("m1", strip - step, steps[-1][1], strip + step, steps[-1][2], net)
             cuts("via1", strip - 0.15, low, strip + 0.15, high, net, milliamps=milliamps)
+            spans.append((net, milliamps, steps))
+        for (net, milliamps, steps), (_, _, beside) in zip(spans, spans[1:]):
+            for a, a1, a2 in steps:
+                for b, b1, b2 in beside:
+                    run, space = min(a2, b2) - max(a1, b1), pitch - a - b
+                    if run > 0 and (space < 0.18 - 1e-6 or (max(a, b) > 0.15 and run > 1.0 and space < 0.22 - 1e-6)):
+                        fail(f"{net}'s strip of {milliamps:g} mA and the one beside it break M1.b or M1.e at a "
+                             f"{pitch:g} um pitch")
         if "pair" in part:
             centres[part["pair"]].append((x + width / 2, y + finger / 2, ng))
 

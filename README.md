@@ -23,7 +23,7 @@ ODIRA is a polar-transmitter power mixer for IHP SG13G2. It is a double-balanced
 | netlist/odira_core.sp | odira_core | arrays A and B (input diode of 4 units, blocks of 1, 1, 2, 4, 8, 16 and 32 units of 156 uA) with block switches, and the quad in segments of 32, 16 and 8 units (8a, fed by block 4) and sub-segments of 4, 2, 1 and 1 units (fed by blocks 3, 2, 1 and 0 alone) |
 | layout/odira_core.py | odira_core | the drawn core: common-centroid arrays with dummies, cross-coupled quad segments, LO gate branches and rf nets of equal length and via count (checked), drains on TopMetal1, cut arrays sized for their currents (checked) |
 | netlist/odira_lobuf.sp | odira_lobuf | LV NMOS pairs on vdd_lo: a 6.3 mA first stage, then one pair for each quad segment and sub-segment (12.9 mA in all, at tt; the bottom segment's 1.6 mA shared 4 to 2 to 1 to 1 by its sub-segments), AC-coupled through cap_cmim; input clamp released by lo_en |
-| layout/odira_lobuf.py | odira_lobuf | the drawn LO buffer: each pair common-centroid with dummies, loads from one rppd width a pair, couplers with their bottom plates on the drains, gate outputs along one edge in the core's order with p and n of each segment of equal length and cuts (checked), cut arrays sized for their currents (checked) |
+| layout/odira_lobuf.py | odira_lobuf | the drawn LO buffer: each pair common-centroid with dummies, loads from one rppd width a pair, couplers with their bottom plates on the drains, gate outputs along one edge in the core's order with p and n of each segment of equal length and cuts (checked), cut arrays sized for their currents (checked), Metal1 strips widened in steps with their current and spaced by the rules M1.b and M1.e (checked) |
 | netlist/odira_bias.sp | odira_bias | switched iref diode, PMOS reference for the V/I and the LO buffer, a 1.2 MHz rppd and cap_cmim filter on the V/I sources' gate bias, vgq from a steady rppd divider, gate clamps, and fast paths for vgq, the LO buffer's common mode and the filtered bias that hold from bias_en until the core's first block is enabled |
 | netlist/odira_lshift.sp | odira_lshift | vdd_lo to vdd level shifter that powers up off |
 | netlist/odira.sp | odira | the macro with fourteen level shifters (bias, LO, seven blocks, five fine enables) and estimated wire loads (cw_*) on the nets between blocks |
